@@ -34,10 +34,11 @@ $(COSIM): rtl/porvex_cal.sv rtl/porvex_cal_cosim.v | tools
 	@test -f $@ || { echo "make: vlnggen wrote no $@"; exit 1; }
 
 # DEMO
+# The demo configuration adds a waveform dump to the top bench
 demo: $(COSIM)
-	$(PYTHON) tools/run_deck.py --corner tt --deck bench/top.spice --dir $(BUILD)/demo \
-	  --set demo_data=$(CURDIR)/$(BUILD)/demo/waveform.txt
-	$(PYTHON) tools/plot_demo.py $(BUILD)/demo/waveform.txt $(BUILD)/demo/porvex_demo.png
+	rm -rf $(BUILD)/demo
+	signoff sim bench/targets.toml top --corner tt --out $(BUILD)/demo
+	$(PYTHON) tools/plot_demo.py $(BUILD)/demo/spec/top/tt/waveform.txt $(BUILD)/demo/porvex_demo.png
 	@echo "demo: $(BUILD)/demo/porvex_demo.png"
 
 # SWITCHING TIME

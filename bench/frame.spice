@@ -15,7 +15,7 @@ Cbias vdd ibias 1p
 * ENABLE AND FINE TUNE
 Ven en_source 0 pwl(0 0 {t_en} 0 {t_en + 1n} {vdd})
 Ren en_source en 50
-Vfine fine_source 0 {vtune}
+Vfine fine_source 0 pwl(0 {vtune})
 Rfine fine_source vtune 1k
 
 * PORVEX

@@ -11,46 +11,49 @@ Porvex supply power at 500 MHz
 .include bench/frame.spice
 
 * CODE LINES, PRESCALER RUNNING
-Vcode4 cal_code4 0 0
-Vcode3 cal_code3 0 0
-Vcode2 cal_code2 0 0
-Vcode1 cal_code1 0 0
-Vcode0 cal_code0 0 0
+Vcode4 cal_code4 0 pwl(0 0)
+Vcode3 cal_code3 0 pwl(0 0)
+Vcode2 cal_code2 0 pwl(0 0)
+Vcode1 cal_code1 0 pwl(0 0)
+Vcode0 cal_code0 0 pwl(0 0)
 Vdone cal_done 0 0
 Vdiv_en cal_div_en 0 {vdd}
 
 .csparam vsup={vdd}
-.csparam t_meas={t_en + 70n}
-.csparam t_stop={t_en + 110n}
+.csparam t_en={t_en}
 .control
 save v(clk_ff) i(vdd)
 source bench/nearest.ngs
 
 * FINE-TUNE TRIM
-* Two secant steps from vtune 0.9 V toward 500 MHz, starting on the side that the
-* frequency at 0.9 V calls for, and kept inside 0.5 to 1.3 V
-set code = $nearest
-set tune_old = 0.9
-set f_old = $f_nearest
-set tune = 0.5
-if $f_nearest > 500
-  set tune = 1.3
-end
+* The fine-tune ends at the nearest code in one run, then vtune interpolated to 500 MHz on
+* whichever half of the curve brackets it, timed once more
+set codes = ( $nearest $nearest )
+set tunes = ( 0.5 1.3 )
 source bench/frequency.ngs
-foreach step 1 2
-  let slope = ($freq - $f_old) / ($tune - $tune_old)
-  let tune_new = $tune + (500 - $freq) / slope
-  if tune_new < 0.5
-    let tune_new = 0.5
-  end
-  if tune_new > 1.3
-    let tune_new = 1.3
-  end
-  set tune_old = $tune
-  set f_old = $freq
-  set tune = $&tune_new
-  source bench/frequency.ngs
+let tune_points = vector(3)
+let freq_points = vector(3)
+let tune_points[0] = 0.5
+let tune_points[1] = 0.9
+let tune_points[2] = 1.3
+let freq_points[0] = $freqs[1]
+let freq_points[1] = $f_nearest
+let freq_points[2] = $freqs[2]
+let side = 0
+if (freq_points[1] - 500) * (freq_points[0] - 500) gt 0
+  let side = 1
 end
+let tune_new = tune_points[side] + (500 - freq_points[side]) * (tune_points[side + 1] - tune_points[side]) / (freq_points[side + 1] - freq_points[side])
+if tune_new lt 0.5
+  let tune_new = 0.5
+end
+if tune_new gt 1.3
+  let tune_new = 1.3
+end
+set codes = ( $nearest )
+set tunes = ( $&tune_new )
+source bench/frequency.ngs
+set tune = $&tune_new
 
 echo "power_mw = $supply"
 echo "f_power_mhz = $freq"

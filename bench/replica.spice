@@ -27,10 +27,10 @@ Xdrv1 cal_code1 0 0 vdd vdd code1 sky130_fd_sc_hd__buf_2
 Xdrv0 cal_code0 0 0 vdd vdd code0 sky130_fd_sc_hd__buf_2
 
 * BLOCKS
-* The core body is the core with its OTA output and load gate line brought out apart,
-* joined here through the injection source so that the operating point is the closed loop's
+* The core brings its OTA output and load gate line out apart. They are joined here
+* through the injection source, so the operating point is the closed loop's.
 Xdac vdd 0 en ibias code4 code3 code2 code1 code0 itail iswing ibuf porvex_dac
-Xcore vdd 0 en itail iswing swing outp outn vbp_ota vbp porvex_core_body
+Xcore vdd 0 en itail iswing swing outp outn vbp_ota vbp porvex_core
 Xvtoi vdd 0 en vtune swing porvex_vtoi
 Xbuf vdd 0 en outp outn ibuf clk_out clk_pre porvex_buf
 Cpi1 clk_out 0 10f

@@ -1,4 +1,4 @@
-Porvex start-up from enable at code 10000
+Porvex start-up from enable at codes 0 and 31
 .include spice/porvex.spice
 .include spice/porvex_dac.spice
 .include spice/porvex_core.spice
@@ -10,8 +10,9 @@ Porvex start-up from enable at code 10000
 .param t_en=20n vtune=0.9
 .include bench/frame.spice
 
-* CODE 10000, PRESCALER OFF
-Vcode4 cal_code4 0 {vdd}
+* CODE LINES, PRESCALER OFF
+* A re-enable starts on the held code, so both ends of the range are run from standby
+Vcode4 cal_code4 0 0
 Vcode3 cal_code3 0 0
 Vcode2 cal_code2 0 0
 Vcode1 cal_code1 0 0
@@ -19,29 +20,32 @@ Vcode0 cal_code0 0 0
 Vdone cal_done 0 0
 Vdiv_en cal_div_en 0 0
 
+.csparam vsup={vdd}
 .csparam t_en={t_en}
+.csparam t_stop={t_en + 130n}
 .control
-save v(xporvex.outp) v(xporvex.outn) v(clk_ff)
-tran 20p 160n
-
-* FULL SWING
-* Taken as the peak differential swing over the last 30 ns
-let swing = v(xporvex.outp) - v(xporvex.outn)
-meas tran swing_top max swing from=130n to=160n
-meas tran swing_bottom min swing from=130n to=160n
-let level_top = 0.9 * swing_top
-let level_bottom = 0.9 * swing_bottom
-
-* FIRST CROSSING OF 90%
-meas tran t_top when swing=$&level_top rise=1 td=$&t_en
-meas tran t_bottom when swing=$&level_bottom fall=1 td=$&t_en
-let t_last = t_top
-if t_bottom gt t_top
-  let t_last = t_bottom
+set t90_worst = 0
+foreach code 0 31
+  let level = vsup * $code / 31
+  alter vcode4 dc = $&level
+  alter vcode3 dc = $&level
+  alter vcode2 dc = $&level
+  alter vcode1 dc = $&level
+  alter vcode0 dc = $&level
+  save v(xporvex.outp) v(xporvex.outn)
+  tran 20p $&t_stop
+  let swing = v(xporvex.outp) - v(xporvex.outn)
+  source bench/startup.ngs
+  echo "code $code: t90 $t90 ns, swing $swing_pp V"
+  if $t90 > $t90_worst
+    set t90_worst = $t90
+  end
+  if $code eq 0
+    set swing_code0 = $swing_pp
+  end
 end
-let t90_ns = (t_last - t_en) * 1e9
-let swing_mv = (swing_top - swing_bottom) * 500
-echo "t90_ns = $&t90_ns"
+let swing_mv = $swing_code0 * 500
+echo "t90_ns = $t90_worst"
 echo "swing_mv = $&swing_mv"
 .endc
 .end

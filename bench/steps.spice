@@ -17,8 +17,9 @@ Vfine fine_source 0 0.9
 Rfine fine_source vtune 1k
 
 * CODE RAMP
-* Code k is held from t_start + k t_code for t_code, counting up from 0
-.param t_start=70n t_code=42n
+* Code k is held from t_start + k t_code for t_code, counting up from 0. Four periods from
+* 16 ns after each change give steps within 0.03 points of six periods from 22 ns.
+.param t_start=70n t_code=30n t_settle=16n periods=4
 Vcode0 cal_code0 0 pulse(0 {vdd} {t_start + t_code} 1n 1n {t_code - 1n} {2 * t_code})
 Vcode1 cal_code1 0 pulse(0 {vdd} {t_start + 2 * t_code} 1n 1n {2 * t_code - 1n} {4 * t_code})
 Vcode2 cal_code2 0 pulse(0 {vdd} {t_start + 4 * t_code} 1n 1n {4 * t_code - 1n} {8 * t_code})
@@ -34,7 +35,7 @@ Xdrv0 cal_code0 0 0 vdd vdd code0 sky130_fd_sc_hd__buf_2
 * The buffer is the core's load and the clock pick-off. Its outputs carry their loads as
 * capacitance: the pi and four flop clock pins on clk (27 fF), the prescaler input on clk_pre.
 Xdac vdd 0 en ibias code4 code3 code2 code1 code0 itail iswing ibuf porvex_dac
-Xcore vdd 0 en itail iswing swing outp outn porvex_core
+Xcore vdd 0 en itail iswing swing outp outn vbp vbp porvex_core
 Xvtoi vdd 0 en vtune swing porvex_vtoi
 Xbuf vdd 0 en outp outn ibuf clk_ff clk_pre porvex_buf
 Cclock clk_ff 0 27f
@@ -43,6 +44,8 @@ Cprescaler clk_pre 0 8f
 .csparam vsup={vdd}
 .csparam t_start={t_start}
 .csparam t_code={t_code}
+.csparam t_settle={t_settle}
+.csparam periods={periods}
 .control
 save v(clk_ff)
 let t_stop = t_start + 32 * t_code

@@ -36,9 +36,9 @@ Aout [d_code4 d_code3 d_code2 d_code1 d_code0 d_done d_div_en]
 .csparam vsup={vdd}
 .csparam t_en={t_en}
 .control
-save v(clk_ff) v(ref_clk) v(code4)
+save v(clk_ff) v(ref_clk) v(code4) v(code3) v(div_clk)
 if $?demo_data
-  save v(xporvex.outp) v(xporvex.outn) v(div_clk) v(code3) v(done) v(en)
+  save v(xporvex.outp) v(xporvex.outn) v(done) v(en)
 end
 tran 20p 560n
 source bench/decision.ngs

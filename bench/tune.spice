@@ -10,18 +10,17 @@ Porvex fine-tune range and duty cycle at the code nearest 500 MHz
 .param t_en=20n vtune=0.9
 .include bench/frame.spice
 
-* CODE LINES, PRESCALER RUNNING
-Vcode4 cal_code4 0 0
-Vcode3 cal_code3 0 0
-Vcode2 cal_code2 0 0
-Vcode1 cal_code1 0 0
-Vcode0 cal_code0 0 0
-Vdone cal_done 0 0
-Vdiv_en cal_div_en 0 {vdd}
+* CODE LINES, PRESCALER STOPPED AS AFTER CALIBRATION
+Vcode4 cal_code4 0 pwl(0 0)
+Vcode3 cal_code3 0 pwl(0 0)
+Vcode2 cal_code2 0 pwl(0 0)
+Vcode1 cal_code1 0 pwl(0 0)
+Vcode0 cal_code0 0 pwl(0 0)
+Vdone cal_done 0 {vdd}
+Vdiv_en cal_div_en 0 0
 
 .csparam vsup={vdd}
-.csparam t_meas={t_en + 70n}
-.csparam t_stop={t_en + 110n}
+.csparam t_en={t_en}
 .control
 save v(clk_ff) i(vdd)
 source bench/nearest.ngs

@@ -4,7 +4,8 @@
 
 * ANALOG BLOCKS
 Xdac vdd vss en ibias code4 code3 code2 code1 code0 itail iswing ibuf porvex_dac
-Xcore vdd vss en itail iswing swing outp outn porvex_core
+* vbp_ota and vbp are joined here, so the replica bench can break the loop at a port
+Xcore vdd vss en itail iswing swing outp outn vbp vbp porvex_core
 Xvtoi vdd vss en vtune swing porvex_vtoi
 Xbuf vdd vss en outp outn ibuf clk_out clk_pre porvex_buf
 Xdiv vdd vss div_en clk_pre div_clk porvex_div4

@@ -1,12 +1,14 @@
-.subckt porvex_core_body vdd vss en itail iswing swing outp outn vbp_ota vbp
+.subckt porvex_core vdd vss en itail iswing swing outp outn vbp_ota vbp
 * PAIR
-XPAIRN outn outp srcn vss sky130_fd_pr__nfet_01v8 W=12 L=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XPAIRP outp outn srcp vss sky130_fd_pr__nfet_01v8 W=12 L=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* The timing ramp is about 2 (dV - dVgs), where dVgs is the overdrive that switches 2I, so a
+* wide pair keeps more of dV in the ramp and less of the frequency on the pair's corner.
+XPAIRN outn outp srcn vss sky130_fd_pr__nfet_01v8 W=36 L=0.15 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ three times the first cut, f(31)/f(0) from 2.2 to 2.1
+XPAIRP outp outn srcp vss sky130_fd_pr__nfet_01v8 W=36 L=0.15 ad=10.44 as=10.44 pd=72.58 ps=72.58
 
 * TIMING CAPACITOR
 * Two anti-parallel halves, so each source sees one top and one bottom plate.
-XCTA srcn srcp sky130_fd_pr__cap_mim_m3_1 W=9.1 L=9.1 $ f(31) at ss_hot and f(0) at ff_hot miss 500 MHz by about 15% each
-XCTB srcp srcn sky130_fd_pr__cap_mim_m3_1 W=9.1 L=9.1
+XCTA srcn srcp sky130_fd_pr__cap_mim_m3_1 W=8.5 L=8.5 $ f(31) at the slowest and f(0) at the fastest corner miss 500 MHz by equal ratios
+XCTB srcp srcn sky130_fd_pr__cap_mim_m3_1 W=8.5 L=8.5
 
 * LOADS
 * Each load unit is one short PMOS, wide enough that VBP stays well above the OTA's floor at
@@ -84,16 +86,27 @@ XRREP0 vdd replica vss sky130_fd_pr__res_high_po W=0.35 L=27
 XRREP1 vdd replica vss sky130_fd_pr__res_high_po W=0.35 L=27
 XREPCLAMP0 replica replica vdd vdd sky130_fd_pr__pfet_01v8 W=0.7 L=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
 XREPCLAMP1 replica replica vdd vdd sky130_fd_pr__pfet_01v8 W=0.7 L=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
-XREPPAIR replica vdd replica_src vss sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ two pair units wide, one per sink
+XREPPAIR replica vdd replica_src vss sky130_fd_pr__nfet_01v8 W=9 L=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ a quarter of the pair, as its current
 XREPTAIL0 replica_src itail vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XREPTAIL1 replica_src itail vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * SWING REFERENCE
-XRSWING vdd swing vss sky130_fd_pr__res_high_po W=0.35 L=30.5 $ 30 kOhm, dV = 0.40 V at vtune 0.9 V
-XSWDIODE0 iswing iswing vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ L=2 keeps the 1:1 mirror within 1%, with a quarter of the gate load of L=4
+* dV = R_sw (V_ref / R_ref + I_f), resistor ratios times a gate voltage, so dV does not move
+* with the res corner. V_ref is an LVT diode at I_b = iswing, which sits near its zero temperature
+* coefficient (0.72 to 0.77 V over process and temperature). XSWFOL copies V_ref onto R_ref,
+* because its gate is one matched LVT Vgs above V_ref.
+XRSWING vdd swing vss sky130_fd_pr__res_high_po W=0.35 L=30.5 $ 30.6 kOhm against R_ref, dV 0.36 to 0.38 V at vtune 0.9 V
+XSWDIODE0 iswing iswing vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ input of the iswing line
 XSWDIODE1 iswing iswing vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSWSINK0 swing iswing vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSWSINK1 swing iswing vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSWMIR0 feed iswing vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ I_b, only V_ref's operating point depends on it
+XSWMIR1 feed iswing vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSWPD feed feed vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSWPS gate_ref feed vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide, stays saturated with the stack at 1.39 V, ss_cold, 1.62 V
+XSWTOP gate_ref gate_ref vref vss sky130_fd_pr__nfet_01v8_lvt W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matched to XSWFOL
+XSWREF vref vref vss vss sky130_fd_pr__nfet_01v8_lvt W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ zero temperature coefficient near 10 uA
+XSWFOL swing gate_ref follow vss sky130_fd_pr__nfet_01v8_lvt W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XRREF follow vss vss sky130_fd_pr__res_high_po W=0.35 L=77 $ 9.6 uA at V_ref, close to I_b so the two Vgs cancel
+XOFFGATE gate_ref en_b vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * OTA
 * Long-channel mirrors keep the replica error within 3% of the swing over the whole VBP range.
@@ -136,16 +149,4 @@ XCDELAY en_delay vss sky130_fd_pr__cap_mim_m3_1 W=3.7 L=3.7
 XHOLDP srcp en_delay vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XHOLDN srcn vdd vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ dummy
 
-* WIRES
-* Estimated wire loads until the core is drawn
-Cwsrcn srcn vss 2f
-Cwsrcp srcp vss 2f
-Cwoutn outn vss 3f
-Cwoutp outp vss 3f
-Cwvbp vbp vss 5f
-
-.ends porvex_core_body
-
-.subckt porvex_core vdd vss en itail iswing swing outp outn
-Xbody vdd vss en itail iswing swing outp outn vbp vbp porvex_core_body
 .ends porvex_core

@@ -11,8 +11,8 @@ XG5 clk1 gate_n vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.
 XG6 clk1 gate_n vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * FIRST DIVIDE-BY-2
-* Minimum length throughout, because the stage must toggle at 840 MHz at ff_cold
-* and keep up with 540 MHz at ss_hot
+* Minimum length throughout, because the stage must toggle at f(16), near 680 MHz at
+* ff_hot, in the first trial, and keep up with f(31), near 600 MHz, at ss_cold
 XA1 a1_p q1 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XA2 a1 clk1 a1_p vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XA3 a1 q1 vss vss sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88

@@ -6,8 +6,8 @@
 XM1 swing vtune src vss sky130_fd_pr__nfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * DEGENERATION
-* 128 kOhm against the core's 23 kOhm R_sw sets the fine gain at R_sw/R_deg = 0.18.
-* Same width as R_sw, so the ratio holds over the res corners.
+* About 124.6 kOhm in the kit's model, against 30.6 kOhm of R_sw in the core, so the swing
+* moves by R_sw/R_deg = 0.25 of vtune. Same width as R_sw, so the ratio holds over the res corners.
 XR1 src tail vss sky130_fd_pr__res_high_po W=0.35 L=127
 
 * ENABLE

@@ -17,7 +17,7 @@ import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CT_LINE = re.compile(r"^(XCT[AB] \S+ \S+ sky130_fd_pr__cap_mim_m3_1 )W=(\S+) L=(\S+)", re.M)
-FREQ = re.compile(r"^freq16_mhz = (\S+)$", re.M)
+FREQ = re.compile(r"\bfreq16_mhz=([^,\s]+)")
 LARGER = 1.5
 
 
@@ -43,21 +43,20 @@ def scaled_core(text, factor):
 
 
 def run(corner, work, core_text):
-    """Period at code 16 of one whole-circuit run with the given core."""
+    """Period at code 16 of one whole-circuit schematic run with the given core."""
     tree = work / "tree"
     if tree.exists():
         shutil.rmtree(tree)
-    shutil.copytree(ROOT / "spice", tree / "spice")
-    shutil.copytree(ROOT / "bench", tree / "bench")
-    shutil.copytree(ROOT / "tools", tree / "tools")
+    for folder in ("spice", "bench", "signoff"):
+        shutil.copytree(ROOT / folder, tree / folder)
     (tree / "spice" / "porvex_core.spice").write_text(core_text)
     result = subprocess.run(
-        [sys.executable, str(tree / "tools" / "run_deck.py"), "--corner", corner,
-         "--deck", "bench/switching.spice", "--dir", str(work / "run")],
-        capture_output=True, text=True)
+        ["signoff", "sim", "bench/targets.toml", "switching", "--corner", corner, "--schematic",
+         "--out", str(work / "run")],
+        cwd=tree, capture_output=True, text=True)
     match = FREQ.search(result.stdout)
     if result.returncode != 0 or not match or float(match.group(1)) <= 0:
-        sys.exit(f"switching_time: no frequency at {corner}, see {work / 'run' / 'run.log'}")
+        sys.exit(f"switching_time: no frequency at {corner}, see {work / 'run'}")
     return 1e-6 / float(match.group(1))
 
 

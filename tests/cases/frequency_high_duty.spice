@@ -5,8 +5,8 @@ Frequency script on a known 60% clock at another code and fine tune
 .include tests/cases/standin_osc.inc
 .control
 save v(clk_ff) i(vdd)
-set code = 5
-set tune = 1.3
+set codes = ( 5 )
+set tunes = ( 1.3 )
 source bench/frequency.ngs
 echo "freq_mhz = $freq"
 echo "duty_pct = $duty"

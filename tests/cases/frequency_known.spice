@@ -6,8 +6,8 @@ Frequency script on a known 40% clock
 .include tests/cases/standin_osc.inc
 .control
 save v(clk_ff) i(vdd)
-set code = 20
-set tune = 0.9
+set codes = ( 20 )
+set tunes = ( 0.9 )
 source bench/frequency.ngs
 echo "freq_mhz = $freq"
 echo "duty_pct = $duty"

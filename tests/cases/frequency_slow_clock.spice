@@ -4,8 +4,8 @@ Frequency script on a clock too slow for eight periods in the window reports a s
 .include tests/cases/standin_osc.inc
 .control
 save v(clk_ff) i(vdd)
-set code = 0
-set tune = 0.9
+set codes = ( 0 )
+set tunes = ( 0.9 )
 source bench/frequency.ngs
 echo "freq_mhz = $freq"
 .endc

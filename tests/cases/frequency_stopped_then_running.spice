@@ -6,14 +6,13 @@ Frequency script on a stopped clock and then a running one, in one deck
 .include tests/cases/standin_osc.inc
 .control
 save v(clk_ff) i(vdd)
-set code = 20
-set tune = 0.9
+set codes = ( 20 )
+set tunes = ( 0.9 )
 source bench/frequency.ngs
 set stopped = $freq
 alter rlink resistance = 1
 source bench/frequency.ngs
 set running = $freq
-alter vfine dc = 0.9
 alterparam law_base = 240
 alterparam law_slope = 0
 reset

@@ -3,12 +3,12 @@
 * law_link is the resistance from the oscillator to clk_ff.
 Vdd vdd 0 1.8
 Rsupply vdd 0 1.8k
-Vcode4 cal_code4 0 0
-Vcode3 cal_code3 0 0
-Vcode2 cal_code2 0 0
-Vcode1 cal_code1 0 0
-Vcode0 cal_code0 0 0
-Vfine vtune 0 0.9
+Vcode4 cal_code4 0 pwl(0 0)
+Vcode3 cal_code3 0 pwl(0 0)
+Vcode2 cal_code2 0 pwl(0 0)
+Vcode1 cal_code1 0 pwl(0 0)
+Vcode0 cal_code0 0 pwl(0 0)
+Vfine vtune 0 pwl(0 0.9)
 Bcontrol control 0 v = law_base + law_slope * (16 * v(cal_code4) + 8 * v(cal_code3) + 4 * v(cal_code2)
 + + 2 * v(cal_code1) + v(cal_code0)) / 1.8 + law_tune * (v(vtune) - 0.9) + law_tune2 * (v(vtune) - 0.9)^2
 * Phase in cycles integrates the frequency from time zero, so every transient starts afresh
@@ -19,5 +19,4 @@ Bclock clock_raw 0 v = 0.9 + 0.9 * tanh(20 * (sin(2 * pi * v(phase)) - cos(pi * 
 Rlink clock_raw clk_ff {law_link}
 Rhold clk_ff 0 1meg
 .csparam vsup=1.8
-.csparam t_meas=120n
-.csparam t_stop=190n
+.csparam t_en=50n

@@ -3,7 +3,10 @@ Step script on a clock that rises by a fixed 7.7 MHz a code
 * expect max_step_pct 2.0263 0.01
 * expect f_code0_mhz 380.00 0.2
 * expect f_code31_mhz 618.70 0.2
-.param law_base=380 law_slope=7.7 t_start=100n t_code=60n
+* expect f_code16_mhz 503.20 0.2
+* expect duty_code 16 0
+* expect duty_pct 50 0.3
+.param law_base=380 law_slope=7.7 t_start=100n t_code=60n t_settle=22n periods=6
 Vcode0 cal_code0 0 pulse(0 1.8 {t_start + t_code} 1n 1n {t_code - 1n} {2 * t_code})
 Vcode1 cal_code1 0 pulse(0 1.8 {t_start + 2 * t_code} 1n 1n {2 * t_code - 1n} {4 * t_code})
 Vcode2 cal_code2 0 pulse(0 1.8 {t_start + 4 * t_code} 1n 1n {4 * t_code - 1n} {8 * t_code})
@@ -19,6 +22,8 @@ Aout [clock_digital] [clk_ff] clock_out
 .csparam vsup=1.8
 .csparam t_start={t_start}
 .csparam t_code={t_code}
+.csparam t_settle={t_settle}
+.csparam periods={periods}
 .control
 save v(clk_ff)
 let t_stop = t_start + 32 * t_code
