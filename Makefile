@@ -4,11 +4,12 @@ BUILD := build
 COSIM := $(BUILD)/cosim/porvex_cal_cosim.so
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
-TOOLS := ngspice verilator signoff $(PYTHON)
+TOOLS := ngspice verilator magic signoff $(PYTHON)
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 export PDK_ROOT
 
-.PHONY: all tools demo switching test test-own clean
+.PHONY: all tools layout demo switching test test-own clean
 
 all: $(COSIM)
 
@@ -33,9 +34,21 @@ $(COSIM): rtl/porvex_cal.sv rtl/porvex_cal_cosim.v | tools
 	  { tail -30 vlnggen.log; echo "make: vlnggen failed"; exit 1; }
 	@test -f $@ || { echo "make: vlnggen wrote no $@"; exit 1; }
 
+# LAYOUT
+# Every script is run each time, so a planted layout fault always reaches the cells
+layout: | tools
+	@mkdir -p $(BUILD)/layout
+	@for script in layout/*.tcl; do \
+	  cell=$$(basename $$script .tcl); \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) $$script < /dev/null > $(BUILD)/layout/$$cell.log 2>&1 || \
+	    { tail -20 $(BUILD)/layout/$$cell.log; echo "make: magic failed on $$script"; exit 1; }; \
+	  test -f $(BUILD)/layout/$$cell.mag || { echo "make: $$script wrote no $(BUILD)/layout/$$cell.mag"; exit 1; }; \
+	  echo "layout: $(BUILD)/layout/$$cell.mag"; \
+	done
+
 # DEMO
 # The demo configuration adds a waveform dump to the top bench
-demo: $(COSIM)
+demo: $(COSIM) layout
 	rm -rf $(BUILD)/demo
 	signoff sim bench/targets.toml top --corner tt --out $(BUILD)/demo
 	$(PYTHON) tools/plot_demo.py $(BUILD)/demo/spec/top/tt/waveform.txt $(BUILD)/demo/porvex_demo.png
@@ -47,7 +60,7 @@ switching: tools
 	$(PYTHON) tools/switching_time.py --dir $(BUILD)/switching
 
 # TESTS
-test: $(COSIM) test-own
+test: $(COSIM) layout test-own
 	@test -n "$(CONFIGS)" || { echo "make: no configuration in signoff/"; exit 1; }
 	@for config in $(filter-out $(LIMITS),$(CONFIGS)); do \
 	  echo "== signoff run $$config"; \

@@ -10,22 +10,21 @@ Porvex period at code 16, vtune 0.9 V
 .param t_en=20n vtune=0.9
 .include bench/frame.spice
 
-* CODE 10000, PRESCALER OFF
-Vcode4 cal_code4 0 {vdd}
-Vcode3 cal_code3 0 0
-Vcode2 cal_code2 0 0
-Vcode1 cal_code1 0 0
-Vcode0 cal_code0 0 0
+* CODE LINES, PRESCALER OFF
+Vcode4 cal_code4 0 pwl(0 0)
+Vcode3 cal_code3 0 pwl(0 0)
+Vcode2 cal_code2 0 pwl(0 0)
+Vcode1 cal_code1 0 pwl(0 0)
+Vcode0 cal_code0 0 pwl(0 0)
 Vdone cal_done 0 0
 Vdiv_en cal_div_en 0 0
 
 .csparam vsup={vdd}
-.csparam t_meas={t_en + 70n}
-.csparam t_stop={t_en + 110n}
+.csparam t_en={t_en}
 .control
 save v(clk_ff) i(vdd)
-set code = 16
-set tune = 0.9
+set codes = ( 16 )
+set tunes = ( 0.9 )
 source bench/frequency.ngs
 echo "freq16_mhz = $freq"
 .endc

@@ -7,8 +7,8 @@ XPAIRP outp outn srcp vss sky130_fd_pr__nfet_01v8 W=36 L=0.15 ad=10.44 as=10.44 
 
 * TIMING CAPACITOR
 * Two anti-parallel halves, so each source sees one top and one bottom plate.
-XCTA srcn srcp sky130_fd_pr__cap_mim_m3_1 W=8.5 L=8.5 $ f(31) at the slowest and f(0) at the fastest corner miss 500 MHz by equal ratios
-XCTB srcp srcn sky130_fd_pr__cap_mim_m3_1 W=8.5 L=8.5
+XCTA srcn srcp sky130_fd_pr__cap_mim_m3_1 W=7.5 L=7.5 $ f(31) at the slowest and f(0) at the fastest corner miss 500 MHz by equal ratios, extracted
+XCTB srcp srcn sky130_fd_pr__cap_mim_m3_1 W=7.5 L=7.5
 
 * LOADS
 * Each load unit is one short PMOS, wide enough that VBP stays well above the OTA's floor at
@@ -102,9 +102,9 @@ XSWMIR0 feed iswing vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2
 XSWMIR1 feed iswing vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSWPD feed feed vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XSWPS gate_ref feed vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide, stays saturated with the stack at 1.39 V, ss_cold, 1.62 V
-XSWTOP gate_ref gate_ref vref vss sky130_fd_pr__nfet_01v8_lvt W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matched to XSWFOL
+XSWTOP gate_ref gate_ref vref vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to XSWFOL, small so that I_b charges the gate line in a few ns
 XSWREF vref vref vss vss sky130_fd_pr__nfet_01v8_lvt W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ zero temperature coefficient near 10 uA
-XSWFOL swing gate_ref follow vss sky130_fd_pr__nfet_01v8_lvt W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XSWFOL swing gate_ref follow vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRREF follow vss vss sky130_fd_pr__res_high_po W=0.35 L=77 $ 9.6 uA at V_ref, close to I_b so the two Vgs cancel
 XOFFGATE gate_ref en_b vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -112,9 +112,12 @@ XOFFGATE gate_ref en_b vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.2
 * Long-channel mirrors keep the replica error within 3% of the swing over the whole VBP range.
 * The tail and the swing mirror share the iswing line, and a short gate line lets the OTA pull
 * VBP down from its kick about 10 ns sooner after the DAC starts.
-XOTATAIL0 ota_tail iswing vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ swing mirror unit, 15 uA
+XOTATAIL0 ota_tail iswing vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 30 uA, slews VBP from its kick to 0.47 V at ss_cold, code 31, in time
 XOTATAIL1 ota_tail iswing vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XOTATAIL2 ota_tail iswing vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XOTATAIL3 ota_tail iswing vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XOTATAIL4 ota_tail iswing vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XOTATAIL5 ota_tail iswing vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XINREP mirror_rep replica ota_tail vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ larger pair loads the replica node and costs phase margin
 XINSWING mirror_swing swing ota_tail vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XDIODEREP mirror_rep mirror_rep vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror pole near 300 MHz

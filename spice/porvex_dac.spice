@@ -7,10 +7,11 @@ XMEN3 enp enb vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd
 XMEN4 enp enb vdd vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 
 * INPUT MIRROR
-* MREF is 1.68 times MIN. The 40 reference units take 32 uA, and the extra 5% makes up
-* for the current lost in the 1 MOhm beside the bias source, so I_lsb is 0.8 uA at tt.
+* MREF is 1.6 times MIN. The 40 reference units carry 1.6 times the pin current and I_lsb
+* is ibias/25 (0.8 uA from 20 uA). The 1 MOhm that the benches put from vdd to ibias adds
+* about 1.3 uA to the pin current. The layout draws both as 3.2/1 fingers (5 and 8).
 XMIN ibias ibias vss vss sky130_fd_pr__nfet_01v8 W=16 L=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ weak inversion, vdsat near 0.1 V
-XMREF nref ibias vss vss sky130_fd_pr__nfet_01v8 W=26.88 L=1 ad=7.795 as=7.795 pd=54.34 ps=54.34 $ drain sits at vbp, 0.21 V at ss_cold
+XMREF nref ibias vss vss sky130_fd_pr__nfet_01v8 W=25.6 L=1 ad=7.424 as=7.424 pd=51.78 ps=51.78 $ 1.6 times MIN, drain sits at vbp, 0.21 V at ss_cold
 XMRS vbp enp nref vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * REFERENCE UNITS
@@ -296,13 +297,5 @@ XMG0H nb0 enp vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd
 XMU0_0 x0_0 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.5 L=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMT0_0 itail cb0 x0_0 vdd sky130_fd_pr__pfet_01v8 W=0.5 L=0.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMD0_0 vss ct0 x0_0 vdd sky130_fd_pr__pfet_01v8 W=0.5 L=0.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
-
-* WIRE LOADS
-Cvbp vbp vss 40f $ wire estimate, bias line over the 110-device array
-Citail itail vss 20f $ wire estimate, array collector and 50 um to the core
-Ciswing iswing vss 5f $ wire estimate, 50 um to the core
-Cibuf ibuf vss 5f $ wire estimate, 50 um to the buffer
-Ccb4 cb4 vss 5f $ wire estimate, gate line over 16 units
-Cct4 ct4 vss 5f $ wire estimate, gate line over 16 units
 
 .ends porvex_dac
