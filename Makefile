@@ -65,8 +65,9 @@ test: $(COSIM) layout test-own
 	@for config in $(filter-out $(LIMITS),$(CONFIGS)); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit 1; \
-	  $(PYTHON) tools/bench_times.py $(BUILD)/signoff/$$(basename $$config .toml) || exit 1; \
 	done
+	@echo "== bench run times"
+	@$(PYTHON) tools/bench_times.py $(foreach config,$(filter-out $(LIMITS),$(CONFIGS)),$(BUILD)/signoff/$(basename $(notdir $(config))))
 	@echo "== open items (signoff/pending)"
 	@cat signoff/pending
 

@@ -15,7 +15,7 @@ set sizes {
     rrep       0.35   27     -    2
     repclamp   0.7    0.15   1    2
     reptail    4      1      1    2
-    ct         7.5    7.5    -    1
+    ct         8      8       -    1
     rswing     0.35   30.5   -    1
     swdiode    1      2      1    2
     swmirror   1      2      1    2

@@ -107,14 +107,14 @@ proc rail {diff x1 x2 yc} {
 # bit-0 unit and the odd base unit, which sit in the two centre slots.
 set plan {
     DDDDDDDDDDDDDDDDD
-    DB4BDB4BHh4BRB4BD
+    DB4BBB4BHh4BRB4BD
     DDB4BRB4BRB4BRB4D
     DRS3R23RSR32RS3RD
     DRSRRSRRB1RRRSRRD
     DRRSRRR10RRSRRSRD
-    DR3SR23RSR32RS3RD
+    DR3SR23RSR32R3SRD
     D4BRB4BRB4BRB4BDD
-    DB4BRB4FfB4BDB4BD
+    DB4BRB4FfB4BBB4BD
     DDDDDDDDDDDDDDDDD
 }
 set pitch_x 6.6
@@ -240,7 +240,7 @@ for {set r 0} {$r < $rows} {incr r} {
         lappend vbp_rails [expr {$y + ($s > 0 ? 1.05 : -0.75)}]
     }
 }
-foreach {slot n} {R 40 S 12 B 29 4 16 3 8 2 4 1 2 0 1 F 1 H 1} {
+foreach {slot n} {R 40 S 12 B 31 4 16 3 8 2 4 1 2 0 1 F 1 H 1} {
     if {$count($slot) != $n} {error "plan holds $count($slot) of $slot, not $n"}
 }
 

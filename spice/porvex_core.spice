@@ -7,8 +7,8 @@ XPAIRP outp outn srcp vss sky130_fd_pr__nfet_01v8 W=36 L=0.15 ad=10.44 as=10.44 
 
 * TIMING CAPACITOR
 * Two anti-parallel halves, so each source sees one top and one bottom plate.
-XCTA srcn srcp sky130_fd_pr__cap_mim_m3_1 W=7.5 L=7.5 $ f(31) at the slowest and f(0) at the fastest corner miss 500 MHz by equal ratios, extracted
-XCTB srcp srcn sky130_fd_pr__cap_mim_m3_1 W=7.5 L=7.5
+XCTA srcn srcp sky130_fd_pr__cap_mim_m3_1 W=8 L=8 $ f(31) at the slowest and f(0) at the fastest corner miss 500 MHz by equal ratios, extracted
+XCTB srcp srcn sky130_fd_pr__cap_mim_m3_1 W=8 L=8
 
 * LOADS
 * Each load unit is one short PMOS, wide enough that VBP stays well above the OTA's floor at

@@ -153,6 +153,10 @@ XMB27 xb27 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.5 L=4 ad=0.145 as=0.145 pd=1.
 XMBS27 itail enb xb27 vdd sky130_fd_pr__pfet_01v8 W=0.5 L=0.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMB28 xb28 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.5 L=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMBS28 itail enb xb28 vdd sky130_fd_pr__pfet_01v8 W=0.5 L=0.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMB29 xb29 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.5 L=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMBS29 itail enb xb29 vdd sky130_fd_pr__pfet_01v8 W=0.5 L=0.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMB30 xb30 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.5 L=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMBS30 itail enb xb30 vdd sky130_fd_pr__pfet_01v8 W=0.5 L=0.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * BIT 4
 * cb and ct are both high while en is low, so both switches of every unit are open.

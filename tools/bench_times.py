@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Print the run time of each bench of a finished sign-off run, from its run folders.
+"""Print the run time of each bench of finished sign-off runs, from their run folders.
 
 Each ngspice run is one thread, so its elapsed time from deck to last log line stands for its
 CPU time when the machine is not oversubscribed.
@@ -9,14 +9,12 @@ import pathlib
 import sys
 
 
-def main():
-    if len(sys.argv) != 2:
-        sys.exit("usage: bench_times.py build/signoff/NAME")
-    spec = pathlib.Path(sys.argv[1]) / "spec"
+def bench_times(folder):
+    spec = pathlib.Path(folder) / "spec"
     benches = sorted(path for path in spec.iterdir() if path.is_dir()) if spec.is_dir() else []
     if not benches:
         sys.exit(f"bench_times: no bench run folders under {spec}")
-    print(f"{'bench':10s} {'runs':>4s} {'total min':>9s} {'longest min':>11s}")
+    rows = []
     for bench in benches:
         times = []
         for run in sorted(path for path in bench.iterdir() if path.is_dir()):
@@ -26,7 +24,21 @@ def main():
             times.append(log.stat().st_mtime - deck.stat().st_mtime)
         if not times:
             sys.exit(f"bench_times: {bench} has no runs")
-        print(f"{bench.name:10s} {len(times):4d} {sum(times) / 60:9.1f} {max(times) / 60:11.1f}")
+        rows.append((bench.name, times))
+    return rows
+
+
+def main():
+    if len(sys.argv) < 2:
+        sys.exit("usage: bench_times.py build/signoff/NAME [build/signoff/NAME ...]")
+    print(f"{'configuration':18s} {'bench':10s} {'runs':>4s} {'total min':>9s} {'longest min':>11s}")
+    grand = 0.0
+    for folder in sys.argv[1:]:
+        for name, times in bench_times(folder):
+            grand += sum(times)
+            print(f"{pathlib.Path(folder).name:18s} {name:10s} {len(times):4d} {sum(times) / 60:9.1f} "
+                  f"{max(times) / 60:11.1f}")
+    print(f"{'all':18s} {'benches':10s} {'':4s} {grand / 60:9.1f}")
 
 
 if __name__ == "__main__":
