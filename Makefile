@@ -9,7 +9,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 export PDK_ROOT
 
-.PHONY: all tools layout demo switching test test-own clean
+.PHONY: all tools layout layout-png demo switching test test-own clean
 
 all: $(COSIM)
 
@@ -45,6 +45,15 @@ layout: | tools
 	  test -f $(BUILD)/layout/$$cell.mag || { echo "make: $$script wrote no $(BUILD)/layout/$$cell.mag"; exit 1; }; \
 	  echo "layout: $(BUILD)/layout/$$cell.mag"; \
 	done
+
+# LAYOUT PLOTS
+# doc/porvex_core_layout.png and doc/porvex_dac_layout.png come from here
+PYTHON_EXE ?= /opt/eda/bin/python3
+layout-png: layout
+	signoff extract signoff/porvex_core.toml porvex_core
+	signoff extract signoff/porvex_dac.toml porvex_dac
+	$(PYTHON_EXE) tools/render_layout.py $(BUILD)/extracted/porvex_core.gds doc/porvex_core_layout.png 600
+	$(PYTHON_EXE) tools/render_layout.py $(BUILD)/extracted/porvex_dac.gds doc/porvex_dac_layout.png 1000
 
 # DEMO
 # The demo configuration adds a waveform dump to the top bench

@@ -1,7 +1,67 @@
 # Design notes
 
-Each entry is a failure met while building the first cut, with its cause and the fix. Figures
-come from scratch block benches on the schematic unless a bench of the project is named.
+Each entry is a failure met while building the design, with its cause and the fix. Figures
+come from scratch block benches on the schematic unless a bench of the project is named. The
+second cut's entries come first.
+
+## Core, second cut
+
+- **dV carried the res corner.** The first cut's swing current came from the bias pin, so
+  dV = R_sw I_swing moved with res_high_po (+14%, -15%). With the timing ramp near
+  2 (dV - dVgs), the frequency at code 16 spread 1.94 to 1 over the five locked corners and six
+  crossings (scratch bench: DAC, V-to-I, core and buffer, codes 0, 16 and 31 in one transient,
+  vtune 0.9 V). A scratch copy with R_sw as an ideal resistor spread only 1.28 to 1, so we made
+  the swing current V_ref / R_ref. V_ref is an LVT diode (W=2, L=2) at the 10 uA of iswing, which
+  sits near its zero temperature coefficient: a DC sweep gave 0.71 to 0.77 V from -40 to 85 C
+  over tt, ss and ff. A matched LVT follower copies it onto a res_high_po. dV is now 0.358 to
+  0.381 V over the same eleven corners, and the iswing mirror, one of the three mismatch causes
+  of the first cut, is gone from the swing.
+- **The follower's gate needs headroom at 1.62 V.** The gate sits one LVT Vgs above V_ref, up
+  to about 1.39 V at ss_cold. The DAC's long swing units need about 0.35 V, so they cannot
+  feed the stack directly. A short PMOS mirror (W=4, L=0.5) in the core feeds it instead.
+- **The pair's overdrive took part of the swing.** A pair three times wider (36 um) leaves more
+  of dV in the ramp. With the new swing reference, f(31)/f(0) at tt fell from 2.21 to 2.15,
+  and the spread of f(16) over the eleven corners fell from 1.57 to 1 (24 um) to 1.54 to 1
+  (36 um). The replica's pair unit is a quarter of the pair, as its current.
+- **Layout capacitance slowed the core by about 14%.** The drawn core adds about 71 fF to
+  each drain and 55 fF to each source (signoff's extraction), so f(31) at ss_cold fell from
+  603 to 520 MHz with C_T at 2 x 8.5 um x 8.5 um (scratch bench, core and DAC extracted). With
+  31 base units (below) C_T is now two halves of 8 um x 8 um (about 2 x 128 fF), which gives
+  f(0) at most 411.7 MHz (ff_hot) and f(31) at least 610.2 MHz (ss_cold) over the five corners
+  and six crossings, core extracted and DAC schematic.
+- **The drawn core missed start-up at ss_cold and ss_hot.** With the core extracted, t90 was
+  59.3 ns at ss_cold and 51.5 ns at ss_hot, code 31 (startup bench of the core's configuration).
+  The OTA slewed VBP from its kick (about 0.72 vdd) to 0.47 V at about 20 V/us and undershot, so
+  one or two half-cycle peaks fell to 83% of the settled swing. Twice the OTA tail (30 uA)
+  brought ss_cold to 18.4 ns and ss_hot to 20.5 ns. It also made tt, code 0 undershoot
+  (36 ns), because the new swing reference settled late: its follower and diode (W=8, L=1)
+  put about 140 fF on a gate line fed by 10 uA. At W=2, L=0.5 they settle within a few ns,
+  and the core's configuration passed at every corner, worst 38.8 ns at ff_hot, code 31.
+- **A smaller kick did not help.** Kicks of 0.53 and 0.62 vdd left VBP below its settled value
+  at ff_hot, code 31 (1.18 V), where the core then started from its balance point and took
+  57 ns. A start-state hold lengthened to 20 ns did not change the slow cases either.
+- **The largest code step stayed near 3.6%.** On the extracted core and DAC at tt, nominal
+  devices, the steps bench gave 1.80 to 3.58% with 29 base units. The step from code 0 is one
+  unit in the base count, made larger by the frequency rising faster than the tail current
+  (f(31)/f(0) of 2.2 against 60/29). Mismatch added up to 0.4 points in the first cut, so the
+  DAC now has 31 base units.
+
+## Benches, second cut
+
+- **The replica fault voided its runs instead of failing them.** With the OTA inputs swapped
+  the loop gain never falls through one, the unity-gain measure failed and sign-off voided the
+  run, which does not count as a catch. The loop-gain script now reports 0 deg and 0 MHz for a
+  loop with positive feedback at DC or no unity-gain crossing, and the fault is aimed at
+  replica_pm (about 10 s a corner) instead of tune_above (about 6 min a corner).
+- **Each start-up wasted 70 ns on VBP.** The tune and power benches restarted the whole circuit
+  from the DC point for every code and fine-tune setting. The frequency script now applies a
+  sequence of settings in one transient through pwl sources, the first timed 70 ns after en
+  and each later one 30 ns after its change, so the tune bench runs three transients instead
+  of seven or eight.
+- **The steps bench spent most of each code settling.** Each code now holds 30 ns and four
+  periods are timed from 16 ns after the change, against 42 ns, six periods and 22 ns before.
+  At tt with nominal devices the steps moved by 0.01 (smallest) and 0.03 points (largest) and
+  f(0) and f(31) by under 0.2 MHz, and the run fell from 3.5 to 2.7 minutes.
 
 ## Core
 
