@@ -3,7 +3,9 @@ Design review
 
 The plan was reviewed before design work by reading and hand calculation, without
 simulation. The table keeps each fault that was shown, how the plan was fixed, and the
-test or run that now covers it. A second review of the fixed plan added item 8.
+test or run that now covers it. A second review of the fixed plan added item 8. A review of
+the first cut's netlists, benches and notes, with more cases run on the schematic, added
+items 9 to 13.
 
 .. list-table::
    :header-rows: 1
@@ -74,3 +76,49 @@ test or run that now covers it. A second review of the fixed plan added item 8.
      - The replica bench runs both codes at vtune 0.5, 0.9 and 1.3 V and reports the
        lowest margin and the lowest unity-gain frequency.
      - replica_pm at every corner
+   * - 9
+     - Duty at the flop clock pins, code 14, tt, 12 mismatch samples: 41.2 to 60.6%
+       (sigma 5.8 points), while the core's own output stayed at 49.6 to 50.3%. The
+       buffer's short pull-down mirrors set each output's edge.
+     - high
+     - A split of the 12 samples by device group put 5.1 of the 6.2 points of sigma on the
+       NMOS pull-down mirrors. The buffer now has one output path and a duty-cycle
+       correction loop that averages clk and its complement and steers the pair's load
+       current, so the mirrors' error is taken out.
+     - duty_mismatch (steps bench, 12 samples, mean and 3 sigma within 45 to 55%) and duty
+       at every corner
+   * - 10
+     - f(31) was 506 MHz with ff devices, 1.98 V, -40 C and res and cap high, and f(0) 431
+       MHz at ss, 1.62 V, 85 C, res and cap low. The ramp is about 2 (dV - dVgs), and dV
+       was R_sw times a current from the bias pin, so the res corner reached the frequency
+       about 2.7 times.
+     - high
+     - The swing current is V_ref / R_ref, with V_ref an LVT diode near its zero
+       temperature coefficient, so dV is a resistor ratio times V_ref. The pair is three
+       times wider, so dVgs is smaller. C_T is recentred.
+     - code_range_low and code_range_high in the locked corners' configuration and in
+       the crossings configuration
+   * - 11
+     - The top bench could not fail at ss_hot or ss_cold, where keeping bit 4 is right, so
+       a dead prescaler or a search that never starts passed.
+     - high
+     - The decision measure also needs code3 low over the window and set after the
+       decision, and the prescaler's rises in the window equal to f_w times 80 ns within
+       one. Otherwise the margin is -100%.
+     - cases decision_dead_prescaler, decision_half_prescaler and decision_never_started
+   * - 12
+     - The start-up figure was the first crossing of 90% of the settled swing, which the
+       clamped start reaches in its first half period, so a core that stops after a few
+       edges passed. Only code 16 was run.
+     - high
+     - t90 is the time after which every half-cycle peak of outp - outn stays at 90% of
+       the settled swing or more, and the bench runs codes 0 and 31 from standby.
+     - cases startup_dropout and startup_stops, startup at every corner
+   * - 13
+     - Stale comments (R_sw, the fine-tune gain, the bias mirror ratio, the prescaler's
+       top frequency, the C_T size), and a second copy of the kit header and corners in
+       the deck runner of the make targets.
+     - low
+     - Comments corrected, the bias mirror set to 1.6 as specified, and the make targets
+       run through signoff sim.
+     - read, and make demo

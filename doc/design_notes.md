@@ -46,6 +46,35 @@ second cut's entries come first.
   (f(31)/f(0) of 2.2 against 60/29). Mismatch added up to 0.4 points in the first cut, so the
   DAC now has 31 base units.
 
+## Buffer, second cut
+
+- **The duty under mismatch came from the pull-down mirrors.** A split copy of the buffer in
+  which one device group at a time kept its mismatch (the others took a huge `mult`, which the
+  kit's models use only in the mismatch term, so every draw stays in order) gave, over the 12
+  samples at tt, code 14: sigma 5.1 points from the NMOS mirrors (W 1 and 1.75, L 0.15, about
+  20 mV of threshold sigma), 1.0 to 1.4 from the loads, the PMOS mirrors and the inverters,
+  and 6.2 with all of them. Mending the mirrors alone would have left about 2.2 points.
+- **A chopped comparator lost edges above 600 MHz.** Swapping the inputs at every crossing
+  cancels the offsets, but the comparator took 330 to 470 ps to reset, and its flip-flop's
+  edges differed by 36 ps (54% duty nominal). We dropped it for a duty-cycle correction loop.
+- **The correction loop on the two-path front end drew 0.34 to 0.38 mW.** The buffer now has one
+  output path (pulled up from one load diode, pulled down through an NMOS mirror from the
+  other), and the loop takes out its uneven edges. The mirrors are L 0.25, because W 2 and
+  3.5 at L 0.25 lost edges at ff_hot, 1 GHz.
+- **The filter wound up before the core started.** While clk sat still after en, the averaging
+  filter ran to one side and took until 70 to 90 ns after en to recover. Two small latches now
+  hold the sense off until clk has risen and fallen once.
+- **The filter's common mode drifted.** With its capacitors to ground it settled with about
+  20 ns, so the steering current moved during the measurement. The capacitors now sit between
+  the two sides, so the differential ripple sees 5 ns a section and the common mode settles in
+  a few ns.
+- **PMOS steering had no headroom.** A standard PMOS pair at L 0.5 needed about 1.15 V of gate
+  drive and gave a loop gain of 1.7. The steering pair is LVT NMOS (W 6, L 0.5) into the
+  load diodes.
+- **A slow complement shifted every corner by one point.** The sense gate's PMOS stack at W 1
+  rose late, and its rise and fall must match (1 point of duty per 40 ps at 500 MHz). It is
+  W 2.
+
 ## Benches, second cut
 
 - **The replica fault voided its runs instead of failing them.** With the OTA inputs swapped
