@@ -26,7 +26,7 @@ second cut's entries come first.
 - **Layout capacitance slowed the core by about 14%.** The drawn core adds about 71 fF to
   each drain and 55 fF to each source (signoff's extraction), so f(31) at ss_cold fell from
   603 to 520 MHz with C_T at 2 x 8.5 um x 8.5 um (scratch bench, core and DAC extracted). With
-  31 base units (below) C_T is now two halves of 8 um x 8 um (about 2 x 128 fF), which gives
+  31 base units (below) C_T is now two halves of 8 um x 8 um, which gives
   f(0) at most 411.7 MHz (ff_hot) and f(31) at least 610.2 MHz (ss_cold) over the five corners
   and six crossings, core extracted and DAC schematic.
 - **The drawn core missed start-up at ss_cold and ss_hot.** With the core extracted, t90 was
@@ -45,6 +45,17 @@ second cut's entries come first.
   unit in the base count, made larger by the frequency rising faster than the tail current
   (f(31)/f(0) of 2.2 against 60/29). Mismatch added up to 0.4 points in the first cut, so the
   DAC now has 31 base units.
+
+- **The untrimmed spread under mismatch is still 7 to 9%.** Over the 12 samples of the steps
+  bench at tt (core and DAC extracted), f(0), f(16) and f(31) have a sigma of 7.3, 8.6 and 8.8%
+  (mean 338, 528 and 716 MHz). The code-range margins do not cover three sigma at the worst
+  corners. At ss_cold f(31) is 597 MHz, 19% above 500 MHz against 26% for three sigma, so
+  about 2% of dies at that corner (a lognormal estimate from the 12 samples, not a larger run)
+  would not reach 500 MHz at code 31 with vtune at 0.9 V. At ff_hot f(0) is 412 MHz, 2.7 sigma
+  below 500 MHz, about 0.4%. Such a die still locks, because the fine tune reaches 19% or more
+  either way, but its calibrated frequency at vtune 0.9 V misses by more than one step. We have
+  not split this spread by device group yet. The first cut's split put it on the replica against
+  the loads and on the swing mirror, and the swing mirror is gone.
 
 ## Buffer, second cut
 
@@ -82,6 +93,12 @@ second cut's entries come first.
   run, which does not count as a catch. The loop-gain script now reports 0 deg and 0 MHz for a
   loop with positive feedback at DC or no unity-gain crossing, and the fault is aimed at
   replica_pm (about 10 s a corner) instead of tune_above (about 6 min a corner).
+- **A schematic fault no longer reached the drawn core.** Once the whole-circuit configuration
+  simulated the extracted core, a patch to the core's schematic alone changed nothing that was
+  simulated, and the first full run also found that the patch no longer applied after the OTA
+  grew. The fault now swaps the OTA inputs in the schematic and the layout script alike and
+  rebuilds the layout, so LVS still matches and replica_pm fails (0 deg at ss_cold, replica
+  bench on the extracted core).
 - **Each start-up wasted 70 ns on VBP.** The tune and power benches restarted the whole circuit
   from the DC point for every code and fine-tune setting. The frequency script now applies a
   sequence of settings in one transient through pwl sources, the first timed 70 ns after en
@@ -116,7 +133,7 @@ second cut's entries come first.
 - **A source held low would draw current through the loads** while VBP is at vss. The start
   state holds the other source (srcp) at vdd instead, released through an RC delay about 5 ns
   after en rises.
-- **The fastest corner at code 0 is ff_hot, not ff_cold.** C_T (2 x 180 fF) is centred on f(31)
+- **The fastest corner at code 0 is ff_hot, not ff_cold.** The first cut's C_T (two halves of 9.1 um x 9.1 um) is centred on f(31)
   at ss_hot and f(0) at ff_hot, which miss 500 MHz by +13.5% and -13.4%.
 - **The swing moved under mismatch.** Six mismatch samples at tt, code 14, ran at 414 to
   484 MHz against 505 MHz, because the core's swing exceeded the replica's drop by 5 to 23%. The
