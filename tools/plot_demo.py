@@ -35,7 +35,7 @@ def main():
         axis.legend(loc="upper right", fontsize=7)
         axis.grid(alpha=0.3)
     axes[-1].set_xlabel("time (ns)")
-    figure.suptitle("Porvex whole circuit at tt: enable, start-up and the first decision (schematic)")
+    figure.suptitle("Porvex whole circuit at tt: enable, start-up and the first decision (core and DAC extracted)")
     figure.tight_layout()
     figure.savefig(sys.argv[2], dpi=90)
 

@@ -24,51 +24,71 @@ SystemVerilog calibrates the code against a 25 MHz reference, so no coarse-tune 
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), from `make test` on this
-revision: `signoff run signoff/porvex.toml` at the five corners of its configuration, with the
-code steps over 12 fixed-seed mismatch samples at tt. The verdict is SIGNOFF OPEN, because the
-model, the logic bench, the reset test, the flow and the layouts are not built yet and stand in
-`signoff/pending`.
+The core and the DAC are drawn, and every whole-circuit figure below is simulated with both
+extracted, the V-to-I converter, buffer and prescaler on the schematic. The figures are from
+`make test` on this revision: `signoff run` on `signoff/porvex.toml` at the five locked corners,
+with the code steps and the duty under mismatch over 12 fixed-seed samples at tt, and on
+`signoff/porvex_crossings.toml` at four crossings of process, passives, supply and temperature.
+The verdict of the whole circuit is SIGNOFF OPEN, because the model, the logic bench, the reset
+test and the flow are not built yet and stand in `signoff/pending`. The drawn core and DAC end
+SIGNOFF PASS in their own configurations.
 
 | Row | Limit | Typical (tt) | Worst, with corner | Source |
 |---|---|---|---|---|
-| First search decision, margin | at least 0% | 7.0% | 7.0%, tt | schematic, top bench |
-| Start-up to 90% of swing | at most 50 ns | 19.2 ns | 24.0 ns, ss_hot | schematic, startup bench |
-| Fine tune above f at 0.9 V | at least 12% | 27.0% | 25.7%, ss_hot | schematic, tune bench |
-| Fine tune below f at 0.9 V | at least 12% | 20.0% | 19.5%, ss_hot | schematic, tune bench |
-| Duty cycle at the nearest code | 45 to 55% | 50.2% | 49.7 to 50.7% | schematic, tune bench |
-| Smallest code step, 12 samples | at least 1% | | 1.79%, tt sample 10 | schematic, steps bench |
-| Largest code step, 12 samples | at most 4% | | 3.95%, tt sample 2 | schematic, steps bench |
-| Supply power at 500 MHz | at most 3 mW (stretch 1.5) | 1.36 mW | tt only | schematic, power bench |
-| Replica loop phase margin | at least 45 deg | 71.1 deg | 68.9 deg, ff_cold | schematic, replica bench |
+| First search decision, margin | at least 0% | 8.6% | 8.1%, ss_hot | extracted core and DAC, top bench |
+| Start-up to 90% of swing, codes 0 and 31 | at most 50 ns | 36.5 ns | 36.5 ns, tt | extracted core and DAC, startup bench |
+| Start-up, drawn core alone extracted | at most 50 ns | 34.2 ns | 34.2 ns, tt | extracted core, startup bench of porvex_core |
+| Start-up, drawn DAC alone extracted | at most 50 ns | 24.9 ns | 32.9 ns, ss_hot | extracted DAC, startup bench of porvex_dac |
+| Fine tune above f at 0.9 V | at least 12% | 28.3% | 22.3%, ss_cold | extracted, tune bench |
+| Fine tune below f at 0.9 V | at least 12% | 20.3% | 19.4%, ff_hot | extracted, tune bench |
+| Duty cycle at the nearest code | 45 to 55% | 50.0% | 50.0 to 50.5% | extracted, tune bench |
+| Duty under mismatch, mean ± 3 sigma | 45 to 55% | | 47.7 to 52.6%, tt | extracted, steps bench, 12 samples |
+| Smallest code step, 12 samples | at least 1% | | 1.54%, tt sample 11 | extracted, steps bench |
+| Largest code step, 12 samples | at most 4% | | 3.57%, tt sample 2 | extracted, steps bench |
+| f(0) at vtune 0.9 V, own row | at most 463 MHz | 338.5 MHz | 411.8 MHz, ff_hot | extracted, tune and ends benches |
+| f(31) at vtune 0.9 V, own row | at least 540 MHz | 724.4 MHz | 597.0 MHz, ss_cold | extracted, tune and ends benches |
+| Supply power at 500 MHz | at most 3 mW (stretch 1.5) | 1.43 mW | tt only | extracted, power bench |
+| Replica loop phase margin | at least 45 deg | 59.0 deg | 58.2 deg, ff_cold | extracted, replica bench |
 | Calibrated frequency, done time, model agreement | 8%, 2.5 us, 2% | | not built | model |
 | Logic bench, reset test, flow slack and routing | 0 failures, 0 unknowns, slack 0, 0 violations | | not built | logic |
 
-The code nearest 500 MHz at vtune 0.9 V is 14 at tt, 22 at ss_cold, 24 at ss_hot, 7 at
-ff_cold and 5 at ff_hot. The largest code step, 3.95% in sample 2, leaves little margin to the
-4% limit, because the frequency rises slightly faster than the tail current (f(31)/f(0) is 2.22
-at tt against 60/29 = 2.07), so the steps near code 0 are larger than one unit in 29.
+The code nearest 500 MHz at vtune 0.9 V is 14 at tt, 22 at ss_cold, 18 at ss_hot, 8 at ff_cold
+and 6 at ff_hot. The lowest unity gain of the replica loop is 31.8 MHz (ss_cold).
+
+At the crossings (ends bench, extracted) f(0) is at most 386.4 MHz (ff, 1.62 V, 85 C) and f(31)
+at least 645.9 MHz (ss, 1.98 V, -40 C). Over the locked corners and the crossings, f(0) stays at
+least 11% under 463 MHz and f(31) at least 10% over 540 MHz, so the code range keeps 17% or more
+on each side of 500 MHz. The startup, top, tune and replica benches also ran once at the four
+crossings outside CI, and every row held there (`doc/design_notes.md`).
+
+Untrimmed, the frequency under mismatch at tt has a sigma of 7.3% at code 0, 8.6% at code 16
+and 8.8% at code 31 (steps bench, 12 samples, extracted). The code-range margins cover three
+sigma at tt, but not at the worst corners: f(31) at ss_cold is 19% above 500 MHz against 26%
+for three sigma, and f(0) at ff_hot is 2.7 sigma below it. `doc/design_notes.md` gives the yield
+risk that this leaves.
 
 ![Whole circuit at tt](doc/porvex_demo.png)
 
-The plot is `make demo` on this revision (schematic, tt): `en` rises at 12 ns and the core starts
-at once on the reset code 10000, clamped at first while VBP settles. The search starts on the
-third reference edge, counts from 140 to 460 ns and clears bit 4 at 540 ns (the clock runs at
-523 MHz over the window), then tries code 01000.
+The plot is `make demo` on this revision (tt, core and DAC extracted): `en` rises at 12.5 ns and
+the core starts at once on the reset code 10000, clamped at first while VBP settles. The
+prescaler runs from 102 ns, the search counts over eight reference periods from 140 to 460 ns and
+clears bit 4 at 542 ns (the clock ran at 530 MHz over the window), then tries code 01000.
 
 ## Running
 
 | Command | What it does |
 |---|---|
 | `make` | Builds the calibration logic for d_cosim (Verilator through `ngspice vlnggen`). |
+| `make layout` | Runs the Magic scripts in `layout/` and writes the drawn core and DAC to `build/layout/`. |
+| `make test` | Runs the measurement-script cases in `tests/cases`, draws the layouts, then `signoff run` on every configuration in `signoff/`, prints the run time of each bench and the open items. It fails on SIGNOFF FAIL. |
 | `make demo` | Runs the whole circuit at tt from enable through the first search decision and writes `build/demo/porvex_demo.png`. |
-| `make test` | Runs the measurement-script cases in `tests/cases`, then `signoff run` on every configuration in `signoff/`, prints the run time of each bench and the open items. It fails on SIGNOFF FAIL. |
-| `make switching` | Splits the period at code 16 into ramp and switching time at tt, ss_hot and ff_cold (about 10 minutes). |
+| `make switching` | Splits the period at code 16 into ramp and switching time at tt, ss_hot and ff_cold, on the schematic (about 10 minutes). |
+| `make layout-png` | Renders the two layouts into `doc/` with `tools/render_layout.py`. |
 
-`make` needs ngspice 45 with XSPICE and d_cosim, Verilator, a C++ compiler and the SKY130A kit
-under `PDK_ROOT` (default `/opt/pdk`), and it stops with a message naming whatever is missing.
-`.ci/run` installs the Debian and Python packages that the build and plots use and calls
-`make test`.
+`make` needs ngspice 45 with XSPICE and d_cosim, Verilator, Magic, a C++ compiler and the SKY130A
+kit under `PDK_ROOT` (default `/opt/pdk`), and it stops with a message naming whatever is
+missing. `.ci/run` installs the Debian and Python packages that the build and plots use and
+calls `make test` under `time`, so its log ends with the CPU time of the whole sign-off.
 
 Sign-off uses `signoff`, the sign-off command installed on the design machines, which the
 project needs and does not contain. Its last line is the verdict, and only `SIGNOFF PASS` is a
@@ -87,45 +107,60 @@ held by an OTA at the drop across R_sw, so dV follows the swing reference at eve
 
 | Block | Contents |
 |---|---|
-| porvex_dac | ibias mirror into 40 PMOS reference units, 29 base units and 31 steered units in binary groups, each unit its own instance, local NAND gates for the code and enable, iswing and ibuf outputs, start-up pull-down of the bias line |
-| porvex_core | pair, C_T, 8 load units per side, replica and OTA, R_sw and the iswing mirror, enable and start state |
-| porvex_vtoi | nfet_01v8_lvt degenerated by a 128 kOhm res_high_po, sinking I_f from `swing`, switched under R_deg |
-| porvex_buf | NMOS pair with LVT diode loads, current-mirror amplifier with two outputs, latch, inverters, clock and prescaler drivers |
+| porvex_dac | ibias mirror into 40 PMOS reference units, 31 base units and 31 steered units in binary groups, each unit its own instance, local NAND gates for the code and enable, iswing and ibuf outputs, start-up pull-down of the bias line |
+| porvex_core | pair, C_T, 8 load units per side, replica and OTA, swing reference (R_sw, V_ref and R_ref), enable and start state |
+| porvex_vtoi | nfet_01v8_lvt degenerated by a 124.6 kOhm res_high_po, sinking I_f from `swing`, switched under R_deg |
+| porvex_buf | NMOS pair with LVT diode loads, one output path, inverters, clock and prescaler drivers, and a duty-cycle correction loop that averages the clock and its complement and steers the pair's load current |
 | porvex_div4 | NAND gate on div_en, two TSPC divide-by-2 stages, output inverter |
 | porvex_cal | start flag, SAR from 10000, 8-period window, 7-bit saturating counter in the div_clk domain |
 
-The tail is the DAC alone, itail = I_lsb (29 + code) with I_lsb = ibias/25, and each side's sink
-is four times itail. The fine tune sets the swing, dV = R_sw (I_swing + I_f), with R_sw of
-30 kOhm against R_deg of 128 kOhm, so the tuning range is the same share of the frequency at
-every code and the gain is negative (a higher vtune gives a larger swing and a lower frequency).
+The tail is the DAC alone, itail = I_lsb (31 + code) with I_lsb = ibias/25, and each side's sink
+is four times itail. The fine tune sets the swing:
+
+dV = R_sw (V_ref / R_ref + I_f), with I_f = (vtune - Vgs) / R_deg
+
+R_sw (30.6 kOhm), R_ref (77 kOhm) and R_deg (124.6 kOhm) are res_high_po of one width, so dV is a
+set of resistor ratios and does not move with the res corner. V_ref is the Vgs of an LVT diode at
+the 10 uA of iswing, which sits near its zero temperature coefficient (0.71 to 0.77 V from -40 to
+85 C over the three process corners), and a matched follower copies it onto R_ref. The tuning
+range is the same share of the frequency at every code, and the gain is negative (a higher vtune
+gives a larger swing and a lower frequency).
+
+Each half period the off-side source ramps by about 2 (dV - dVgs), where dVgs is the overdrive
+that switches 2I. The pair is 36 um wide, three times the first cut, so dVgs takes less of dV.
+C_T is two halves of 8 um x 8 um, centred on the extracted core so that f(0)
+at the fastest corner and f(31) at the slowest miss 500 MHz by about equal ratios.
+
 While `en` is low every block is switched off, VBP is held at vss, the clock is held low and
 the source srcp is held at vdd, so every start begins with the same half period. When `en` rises
 most of the compensation capacitance, which returns to a buffered copy of `en`, kicks VBP up,
-and the core starts at once on a clamped swing.
+and the core starts at once on a clamped swing. The OTA's 30 uA tail slews VBP down to its
+settled value in time at every corner.
 
-The period is T = k C_T + 2 t_sw, where k C_T is the ramp of the off-side source and 2 t_sw is
-the part that does not scale with C_T: the pair's switching and the charging of the source-node
-parasitics. `make switching` splits it at code 16, vtune 0.9 V from two whole-circuit runs, with
-C_T as drawn and 1.5 times larger (schematic, `make switching` on this revision):
+Departures from the plan, with their reasons, are kept in `doc/design_notes.md`. The main ones
+of this revision: the swing reference, the wider pair, 31 base units in the DAC (the largest
+code step is the one from code 0, one unit in the base count), the faster OTA and the buffer's
+correction loop.
 
-| Corner | f(16) | t_sw | Ramp share of the period |
-|---|---|---|---|
-| tt | 522.8 MHz | 233 ps | 75.6% |
-| ss_hot | 415.7 MHz | 293 ps | 75.7% |
-| ff_cold | 637.5 MHz | 159 ps | 79.7% |
+## Layout
 
-The ramp is only about 2 (dV - dVgs) rather than the planned 2 dV, because the pair's Vgs at 2I
-sits 0.22 to 0.28 V above the point where switching starts. C_T is two halves of 9.1 um x
-9.1 um (about 2 x 173 fF), centred so that f(31) at the slowest corner and f(0) at the fastest
-corner miss 500 MHz by about equal margins. In the tune bench of the sign-off run these are
-f(31) = 577.9 MHz at ss_hot (15.6% above) and f(0) = 426.7 MHz at ff_hot (14.7% below). The
-plan expected ff_cold to be the fastest corner at code 0, but ff_hot is, with ff_cold at
-404.5 MHz (19.1% below).
+The core and the DAC are drawn by short Magic scripts (`layout/porvex_core.tcl`,
+`layout/porvex_dac.tcl`) from the kit's device generators, with straight wires drawn by the
+scripts. Each has a configuration of kind analog of its own (`signoff/porvex_core.toml`,
+`signoff/porvex_dac.toml`), which requires zero DRC errors in Magic and KLayout, a netgen match
+and the start-up row with that block extracted. The configuration of the whole circuit
+simulates both blocks extracted.
 
-Departures from the plan, with their reasons, are kept in `doc/design_notes.md`. The main ones:
-R_sw is 30 kOhm rather than 23 kOhm, because the timing ramp is only about 2 (dV - dVgs), and the
-replica carries a quarter of 2I rather than an eighth, to halve its mismatch against the core
-loads.
+| Block | Area | Drawn as |
+|---|---|---|
+| porvex_core | 6978 um2 | rows of C_T halves, tail sinks, pair, clamps, loads and resistors; the pair interdigitated N P N P N P, P N P N P N about one axis with a dummy at each end; each side's load, clamp and tail units in mirrored columns; the two C_T halves mirrored; the replica split beside both ends of the core columns; the OTA on the left, the swing reference and enable on the right |
+| porvex_dac | 5977 um2 | one array of 15 x 8 unit slots in a ring of dummy units, each group point-symmetric about the centre (the single bit-0 unit and the odd base unit in the two centre slots), each steering switch sharing diffusion with its unit, the code gates, enable and input mirror along the bottom edge |
+
+![Core layout](doc/porvex_core_layout.png)
+
+![DAC layout](doc/porvex_dac_layout.png)
+
+The plots are `make layout-png` on this revision, from the GDS that `signoff extract` writes.
 
 ## Verification
 
@@ -138,29 +173,51 @@ behind a pi of 10 fF, 90 Ohm and 10 fF.
 
 | Bench | Circuit | Figures |
 |---|---|---|
-| top | whole circuit, logic in d_cosim, 0.56 us from `en` low through the first decision | `decision_margin_pct`, `f_window_mhz`, `bit4_kept` |
-| startup | whole circuit, code 10000, 160 ns | `t90_ns`, `swing_mv` |
-| tune | whole circuit, codes 0 and 31, the code nearest 500 MHz at vtune 0.9 V, then vtune 0.5 and 1.3 V there | `above_pct`, `below_pct`, `duty_pct`, `f_code0_mhz`, `f_code31_mhz` |
-| steps | DAC, V-to-I and core, loaded by the buffer, all 32 codes in one 1.4 us transient, 12 mismatch samples at tt | `min_step_pct`, `max_step_pct` |
-| power | whole circuit, code nearest 500 MHz, vtune trimmed to 500 MHz | `power_mw` |
-| replica | DAC, core with the replica loop probed at VBP, V-to-I, buffer; ac | `pm_deg`, `ugf_min_mhz` |
+| top | whole circuit, logic in d_cosim, 0.56 us from `en` low through the first decision | `decision_margin_pct`, `f_window_mhz`, `bit4_kept`, `decision_taken`, `prescaler_rises` |
+| startup | whole circuit, codes 0 and 31 each from standby, 130 ns after `en` | `t90_ns`, `swing_mv` |
+| tune | whole circuit, codes 0 and 31, the code nearest 500 MHz at vtune 0.9 V, then vtune 0.5 and 1.3 V there, prescaler stopped as after calibration | `above_pct`, `below_pct`, `duty_pct`, `f_code0_mhz`, `f_code31_mhz` |
+| steps | DAC, V-to-I and core, loaded by the buffer, all 32 codes in one transient (30 ns a code), 12 mismatch samples at tt | `min_step_pct`, `max_step_pct`, `duty_pct` at the code nearest 500 MHz, `f_code0_mhz`, `f_code16_mhz`, `f_code31_mhz` |
+| power | whole circuit, code nearest 500 MHz, vtune interpolated to 500 MHz, prescaler running | `power_mw` |
+| replica | DAC, core with the replica loop probed at VBP, V-to-I, buffer; ac at codes 0 and 31 and vtune 0.5, 0.9 and 1.3 V | `pm_deg`, `ugf_min_mhz` |
+| ends | whole circuit, codes 0 and 31 at vtune 0.9 V, in the crossings configuration | `f_code0_mhz`, `f_code31_mhz` |
+
+The tune, power and ends benches apply several settings in one transient through pwl sources:
+the first is timed 70 ns after `en`, when VBP has settled, and each later one 30 ns after its
+change, eight periods in a 40 ns window each.
+
+The project's own rows hold the code range at 8% on each side of 500 MHz: f(0) at most 463 MHz
+and f(31) at least 540 MHz at vtune 0.9 V. They stand in the configuration of the locked corners
+(tune bench) and in `signoff/porvex_crossings.toml` (ends bench), whose corners are slow devices
+with a high supply (ss, 1.98 V, -40 C, res and cap high), fast devices hot at a low supply (ff,
+1.62 V, 85 C, res and cap low), and passives against devices (ss, 1.62 V, 85 C with res and cap
+low; ff, 1.98 V, -40 C with res and cap high). A third own row, duty_mismatch, holds the duty of
+the steps bench within 45 to 55% as mean plus and minus three sigma over the 12 samples.
 
 The decision margin is (500 - f_w)/5 + 2.5 when the logic kept bit 4 and (f_w - 500)/5 + 2.5
 when it cleared it, in percent, with f_w the clock frequency over the counting window. A wrong
-decision fails unless f_w lies within one count of 500 MHz.
+decision fails unless f_w lies within one count of 500 MHz. The margin is -100% unless code3 is
+low over the window and set after the decision, and the prescaler's rises in the window equal
+f_w times 80 ns within one, so a dead prescaler or a search that never starts fails at every
+corner. The start-up time t90 is the time after which every half-cycle peak of outp - outn stays
+at 90% or more of the swing over the last 30 ns, and a core with fewer than six crossings of the
+middle in those 30 ns has not started (t90 is then the whole run).
 
 The measurements are ngspice control scripts beside the decks (`frequency.ngs`, `nearest.ngs`,
-`tune_range.ngs`, `steps.ngs`, `decision.ngs`, `loop_gain.ngs`). Each has cases in `tests/cases`
-that run it on a stand-in clock or loop with a known answer, in both orders wherever it picks a
+`tune_range.ngs`, `steps.ngs`, `decision.ngs`, `startup.ngs`, `loop_gain.ngs`). Each has cases in
+`tests/cases` that run it on a stand-in with a known answer, in both orders wherever it picks a
 worst or a nearest. The frequency, decision and loop-gain scripts also run on a missing input,
-which must fail, and the frequency script on a stopped and a too slow clock, which it reports as
-0 MHz so that the rows fail on them. The code search and the tune range take their frequencies
-from the frequency script, and have no missing-input case of their own. The replica loop gain is
-taken by Middlebrook's double injection at VBP, T = (Tv Ti - 1)/(Tv + Ti + 2), so the loading on
-both sides of the break is kept.
+which must fail. The frequency script reports a stopped or too slow clock as 0 MHz, the decision
+script a dead prescaler, a prescaler dividing by two and a search that never starts as -100%, the
+start-up script a core that stops after a few edges as not started, and the loop-gain script a
+loop with positive feedback or no gain as 0 deg, so the rows fail on them. The code search and
+the tune range take their frequencies from the frequency script, and have no missing-input case
+of their own. The replica loop gain is taken by Middlebrook's double injection at VBP,
+T = (Tv Ti - 1)/(Tv + Ti + 2), so the loading on both sides of the break is kept.
 
-The planted fault `tests/faults/replica_ota_swapped.patch` swaps the replica OTA's inputs in a
-copy of the core. The fine tune then has no path to the swing, and `tune_above` must fail.
+| Planted fault | Caught by |
+|---|---|
+| `tests/faults/replica_ota_swapped.patch`: the replica OTA's inputs swapped in a copy of the core | replica_pm, which finds no loop margin, at every corner |
+| `tests/faults/ct_half_open.patch`: the layout script draws no wires to one C_T half | lvs of porvex_core |
 
 ## Files
 
@@ -168,8 +225,9 @@ copy of the core. The fine tune then has no path to the swing, and `tune_above` 
 |---|---|
 | `spice/` | one subcircuit a block, and `porvex.spice`, which joins them with the logic's output cells |
 | `rtl/` | `porvex_cal.sv`, and the d_cosim wrapper with one input and one output vector |
-| `bench/` | benches and their measurement scripts |
-| `signoff/` | the sign-off configuration, its locked limits and the open items |
+| `layout/` | the Magic scripts of the core and the DAC |
+| `bench/` | benches and their measurement scripts, and `targets.toml`, the configuration of the make targets |
+| `signoff/` | the sign-off configurations, their locked limits, the shared block list in `include/` and the open items |
 | `tests/` | measurement-script cases and planted faults |
-| `tools/` | `run_deck.py` (one deck at one corner outside sign-off) and the demo plot |
-| `doc/` | design review table, design notes, and the demo plot copied from `build/demo` |
+| `tools/` | the run-time table, the period split, and the demo and layout plots |
+| `doc/` | design review table, design notes, and the plots |

@@ -57,6 +57,17 @@ second cut's entries come first.
   not split this spread by device group yet. The first cut's split put it on the replica against
   the loads and on the swing mirror, and the swing mirror is gone.
 
+- **The crossed corners.** Each block's shortest bench ran once outside CI, with the core and
+  DAC extracted, at four crossings: ss at 1.98 V, -40 C, res and cap high; ff at 1.62 V, 85 C,
+  res and cap low; ss at 1.62 V, 85 C, res and cap low; ff at 1.98 V, -40 C, res and cap high.
+  On the first cut the code range failed there (f(31) 506 MHz, ff, -40 C, res and cap high),
+  which the crossings configuration now holds as rows. On this revision every figure held:
+  decision margin 4.6% or more (lowest with ff devices and slow passives, where f(16) is
+  489 MHz), start-up at most 45.3 ns (ss with fast passives), fine tune at least +26.9% and
+  -19.7%, duty 49.7 to 50.5%, replica margin at least 56.1 deg, f(0) at most 386.4 MHz and
+  f(31) at least 645.9 MHz (startup, top, tune and replica benches in a scratch configuration
+  with those corners).
+
 ## Buffer, second cut
 
 - **The duty under mismatch came from the pull-down mirrors.** A split copy of the buffer in
