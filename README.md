@@ -126,7 +126,7 @@ dV = R_sw (V_ref / R_ref + I_f), with I_f = (vtune - Vgs) / R_deg
 R_sw (30.6 kOhm), R_ref (77 kOhm) and R_deg (124.6 kOhm) are res_high_po of one width, so dV is a
 set of resistor ratios and does not move with the res corner. V_ref is the Vgs of an LVT diode at
 the 10 uA of iswing, which sits near its zero temperature coefficient (0.71 to 0.77 V from -40 to
-85 C over the three process corners), and a matched follower copies it onto R_ref. The tuning
+85 C over the three process corners, in a DC sweep of the device alone), and a matched follower copies it onto R_ref. The tuning
 range is the same share of the frequency at every code, and the gain is negative (a higher vtune
 gives a larger swing and a lower frequency).
 
