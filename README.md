@@ -85,8 +85,8 @@ clears bit 4 at 542 ns (the clock ran at 530 MHz over the window), then tries co
 | `make switching` | Splits the period at code 16 into ramp and switching time at tt, ss_hot and ff_cold, on the schematic (about 10 minutes). |
 | `make layout-png` | Renders the two layouts into `doc/` with `tools/render_layout.py`. |
 
-On a clean clone with 8 cores, `.ci/run` on this revision took 24 min 14 s and 131 CPU minutes
-(user plus sys of `make test`), and its longest single run was 7.0 minutes (the top bench). The
+On a clean clone with 8 cores, `.ci/run` on this revision took 23 min 38 s and 130 CPU minutes
+(user plus sys of `make test`), and its longest single run was 7.4 minutes (the tune bench). The
 log prints each bench's runs and minutes.
 
 `make` needs ngspice 45 with XSPICE and d_cosim, Verilator, Magic, a C++ compiler and the SKY130A

@@ -118,7 +118,7 @@ second cut's entries come first.
 - **The CI run was too long for a machine with 2 cores.** The first cut's sign-off took 211 CPU
   minutes and 35 minutes on 8 cores. With the sequences above, the steps bench shortened, the
   replica fault on the replica bench and the prescaler stopped in the tune bench, a clean
-  clone's `.ci/run` on this revision took 24 min 14 s and 131 CPU minutes on 8 cores, with the
+  clone's `.ci/run` on this revision took 23 min 38 s and 130 CPU minutes on 8 cores, with the
   two drawn blocks' and the crossings' configurations included.
 - **The steps bench spent most of each code settling.** Each code now holds 30 ns and four
   periods are timed from 16 ns after the change, against 42 ns, six periods and 22 ns before.
