@@ -32,6 +32,7 @@ module porvex_cal (
     logic [2:0] bit_index;       // trial bit, 4 down to 0
     logic [3:0] phase;           // reference periods spent in COUNT
     logic       window;          // counting window, ref_clk domain
+    logic       count_clear;     // holds the count at 0 outside a trial's window
     logic       decide;
     logic [6:0] count;
 
@@ -39,12 +40,13 @@ module porvex_cal (
 
     always_ff @(posedge ref_clk or negedge run_n)
         if (!run_n) begin
-            state     <= IDLE;
-            bit_index <= 3'd4;
-            phase     <= '0;
-            window    <= 1'b0;
-            done      <= 1'b0;
-            div_en    <= 1'b0;
+            state       <= IDLE;
+            bit_index   <= 3'd4;
+            phase       <= '0;
+            window      <= 1'b0;
+            count_clear <= 1'b1;
+            done        <= 1'b0;
+            div_en      <= 1'b0;
         end else begin
             case (state)
                 IDLE:
@@ -55,15 +57,18 @@ module porvex_cal (
                     end
 
                 SETTLE: begin
-                    state  <= COUNT;
-                    phase  <= '0;
-                    window <= 1'b1;
+                    state       <= COUNT;
+                    phase       <= '0;
+                    window      <= 1'b1;
+                    count_clear <= 1'b0;
                 end
 
                 COUNT: begin
                     phase <= phase + 4'd1;
                     if (phase == WINDOW - 4'd1)
                         window <= 1'b0;
+                    if (decide)
+                        count_clear <= 1'b1;
                     if (decide && bit_index == 3'd0) begin
                         state  <= IDLE;
                         done   <= 1'b1;
@@ -96,21 +101,19 @@ module porvex_cal (
     // PRESCALER COUNTER
     // The window crosses into div_clk through two flops. The count is read at the
     // decision, two reference periods after the window closed, when it no longer moves.
+    // count_clear comes from the reference side, so a trial whose div_clk does not run
+    // reads 0 and not the last trial's count. It is released as the window opens, two
+    // div_clk edges before window_sync can let the count move.
     logic [1:0] window_sync;
-    logic       window_last;
 
     always_ff @(posedge div_clk or negedge rst_n)
-        if (!rst_n) begin
-            window_sync <= 2'b00;
-            window_last <= 1'b0;
-            count       <= '0;
-        end else begin
-            window_sync <= {window_sync[0], window};
-            window_last <= window_sync[1];
-            if (window_sync[1] && !window_last)
-                count <= 7'd1;
-            else if (window_sync[1] && count != 7'd127)
-                count <= count + 7'd1;
-        end
+        if (!rst_n) window_sync <= 2'b00;
+        else        window_sync <= {window_sync[0], window};
+
+    always_ff @(posedge div_clk or posedge count_clear)
+        if (count_clear)
+            count <= '0;
+        else if (window_sync[1] && count != 7'd127)
+            count <= count + 7'd1;
 
 endmodule
