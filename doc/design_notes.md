@@ -4,6 +4,24 @@ Each entry is a failure met while building the design, with its cause and the fi
 come from scratch block benches on the schematic unless a bench of the project is named. The
 second cut's entries come first.
 
+## Model and calibration logic
+
+- **The first model fit missed the fine-tune range.** The period was fitted exactly through
+  codes 0 and 31 at vtune 0.9 V and code 0 at 1.3 V. At ss_cold the fit then gave a negative
+  switching time and the model ran 3.0% fast at code 8, vtune 0.6 V (model bench, extracted
+  core and DAC). A sweep of codes 0, 8, 16 and 31 at vtune 0.5 to 1.3 V at tt, ss_cold and
+  ff_hot, run once outside CI, showed the charge a period growing faster than linearly with dV,
+  so a fit inside the range extrapolates badly to 0.5 V (3.8% at code 31). The fit now takes the
+  four corners of the code and tune ranges by least squares. On the same sweep, with dV taken
+  from the DC run at each setting, that fit stays within 1.0% (tt), 1.8% (ss_cold) and 1.6%
+  (ff_hot) at all 20 settings.
+- **A trial with no prescaler edges kept the last count.** The counter reloaded only on a
+  div_clk edge after the window opened, so a trial whose div_clk did not run read the previous
+  trial's count, and at ff_cold with code 16 (51 counts) the search cleared every later bit. The
+  count now has an asynchronous clear, count_clear, from a reference-side flop that is high from
+  each decision until the next window opens. Its release comes while window_sync is still low,
+  so the count holds 0 through it.
+
 ## Core, second cut
 
 - **dV carried the res corner.** The first cut's swing current came from the bias pin, so
