@@ -4,12 +4,12 @@ BUILD := build
 COSIM := $(BUILD)/cosim/porvex_cal_cosim.so
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
-TOOLS := ngspice verilator magic signoff $(PYTHON)
+TOOLS := ngspice verilator iverilog vvp magic openroad yosys signoff $(PYTHON)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 export PDK_ROOT
 
-.PHONY: all tools layout layout-png demo switching test test-own clean
+.PHONY: all tools layout layout-png demo switching soak test test-own clean
 
 all: $(COSIM)
 
@@ -18,6 +18,8 @@ tools:
 	@for tool in $(TOOLS); do \
 	  command -v $$tool > /dev/null || { echo "make: $$tool is not installed"; exit 1; }; \
 	done
+	@iverilog -V 2>&1 | grep -Eq 'version (1[3-9]|[2-9][0-9])' || \
+	  { echo "make: the benches need Icarus Verilog 13 or later, found: $$(iverilog -V 2>&1 | head -1)"; exit 1; }
 	@test -f $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice || \
 	  { echo "make: the sky130A kit is not under PDK_ROOT=$(PDK_ROOT)"; exit 1; }
 	@test -f $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice || \
@@ -68,6 +70,32 @@ demo: $(COSIM) layout
 switching: tools
 	$(PYTHON) tools/switching_time.py --dir $(BUILD)/switching
 
+# SOAK
+# 1,000 recalibrations of the model at each of three corner tables while the temperature
+# ramps between -40 and 85 C, a ramp taking about 80 runs. The tables come from the model
+# bench at those corners, and the record goes to doc/soak.
+SOAK_CORNERS := tt ss_cold ff_hot
+SOAK_RUNS := 1000
+soak: layout | tools
+	rm -rf $(BUILD)/soak
+	mkdir -p $(BUILD)/soak doc/soak
+	@for corner in $(SOAK_CORNERS); do \
+	  echo "soak: model table at $$corner"; \
+	  signoff sim signoff/porvex.toml model --corner $$corner --out $(BUILD)/soak/$$corner > $(BUILD)/soak/$$corner.log 2>&1; \
+	  test -f $(BUILD)/soak/$$corner/spec/model/$$corner/porvex_model.tab || \
+	    { tail -20 $(BUILD)/soak/$$corner.log; echo "make: no model table at $$corner"; exit 1; }; \
+	done
+	iverilog -g2012 -o $(BUILD)/soak/soak.vvp rtl/porvex_cal.sv model/porvex_model.sv bench/soak.sv
+	@seed=1; for corner in $(SOAK_CORNERS); do \
+	  echo "soak: $(SOAK_RUNS) runs at $$corner, seed $$seed"; \
+	  vvp -n $(BUILD)/soak/soak.vvp +porvex_table=$(BUILD)/soak/$$corner/spec/model/$$corner/porvex_model.tab \
+	    +seed=$$seed +runs=$(SOAK_RUNS) +ramp_us=250 +log=doc/soak/$$corner.csv > /dev/null || exit 1; \
+	  seed=$$((seed + 1)); \
+	done
+	$(PYTHON) tools/soak_report.py --expected $(SOAK_RUNS) --command "make soak" \
+	  $(foreach corner,$(SOAK_CORNERS),--runs $(corner)=doc/soak/$(corner).csv) \
+	  --summary doc/soak/summary.md --histogram doc/soak/histogram.png
+
 # TESTS
 test: $(COSIM) layout test-own
 	@test -n "$(CONFIGS)" || { echo "make: no configuration in signoff/"; exit 1; }
@@ -83,6 +111,8 @@ test: $(COSIM) layout test-own
 test-own: tools
 	$(PYTHON) tests/test_switching_time.py
 	$(PYTHON) tests/run_cases.py
+	bash tests/test_logic_benches.sh
+	$(PYTHON) tests/test_model_bench.py
 
 clean:
 	rm -rf $(BUILD)
