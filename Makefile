@@ -9,7 +9,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 export PDK_ROOT
 
-.PHONY: all tools layout layout-png demo switching soak test test-own clean
+.PHONY: all tools layout layout-png demo datasheet switching soak test test-own clean
 
 all: $(COSIM)
 
@@ -65,6 +65,14 @@ demo: $(COSIM) layout
 	$(PYTHON) tools/plot_demo.py $(BUILD)/demo/spec/top/tt/waveform.txt $(BUILD)/demo/porvex_demo.png
 	@echo "demo: $(BUILD)/demo/porvex_demo.png"
 
+# DATASHEET PLOTS
+# From the sign-off run that make test leaves and the demo run
+datasheet: | tools
+	test -f $(BUILD)/signoff/porvex/spec/model/tt/porvex_model.tab || { echo "make: run make test first"; exit 1; }
+	test -f $(BUILD)/demo/spec/top/tt/waveform.txt || { echo "make: run make demo first"; exit 1; }
+	$(PYTHON) tools/datasheet_plots.py --run $(BUILD)/signoff/porvex --demo $(BUILD)/demo/spec/top/tt/waveform.txt \
+	  --out doc/datasheet
+
 # SWITCHING TIME
 # Period split at code 16 from runs with C_T and 1.5 C_T, at tt, ss_hot and ff_cold
 switching: tools
@@ -97,12 +105,31 @@ soak: layout | tools
 	  --summary doc/soak/summary.md --histogram doc/soak/histogram.png
 
 # TESTS
+# The whole circuit's configuration takes most of the CPU time. With six cores or more the
+# other configurations run beside it on two cores, one after another, so that no core idles
+# through its long runs. With fewer cores every configuration runs alone in turn.
+MAIN_CONFIG := signoff/porvex.toml
+SIDE_CONFIGS := $(filter-out $(LIMITS) $(MAIN_CONFIG),$(CONFIGS))
+CORES := $(shell nproc)
 test: $(COSIM) layout test-own
-	@test -n "$(CONFIGS)" || { echo "make: no configuration in signoff/"; exit 1; }
-	@for config in $(filter-out $(LIMITS),$(CONFIGS)); do \
-	  echo "== signoff run $$config"; \
-	  signoff run $$config || exit 1; \
-	done
+	@test -f $(MAIN_CONFIG) || { echo "make: no $(MAIN_CONFIG)"; exit 1; }
+	@rm -f $(BUILD)/signoff-side.log
+	@if [ $(CORES) -ge 6 ]; then \
+	  ( for config in $(SIDE_CONFIGS); do \
+	      echo "== signoff run -j 2 $$config"; \
+	      signoff run -j 2 $$config || exit 1; \
+	    done ) > $(BUILD)/signoff-side.log 2>&1 & side=$$!; \
+	  echo "== signoff run -j $$(($(CORES) - 2)) $(MAIN_CONFIG) (the others run beside it)"; \
+	  signoff run -j $$(($(CORES) - 2)) $(MAIN_CONFIG); main=$$?; \
+	  wait $$side; side_status=$$?; \
+	  cat $(BUILD)/signoff-side.log; \
+	  [ $$main -eq 0 ] && [ $$side_status -eq 0 ] || exit 1; \
+	else \
+	  for config in $(MAIN_CONFIG) $(SIDE_CONFIGS); do \
+	    echo "== signoff run $$config"; \
+	    signoff run $$config || exit 1; \
+	  done; \
+	fi
 	@echo "== bench run times"
 	@$(PYTHON) tools/bench_times.py $(foreach config,$(filter-out $(LIMITS),$(CONFIGS)),$(BUILD)/signoff/$(basename $(notdir $(config))))
 	@echo "== open items (signoff/pending)"

@@ -202,13 +202,15 @@ def fit(corner, points, fit_mhz):
     def model_swing(vtune):
         return r_sw * (i_swing + softplus_current(vtune, r_deg, v_gs, knee)) * 1e-3
 
-    # Period T = c (dV - k sqrt(I)) / I + t_sw, least squares in c, c k and t_sw
+    # Period T = c (dV - k sqrt(I)) / I + t_sw + q / (dV sqrt(I)), least squares in c, c k,
+    # t_sw and q
     rows = []
     for (code, vtune), mhz in zip(FIT_POINTS, fit_mhz):
-        current = tail[code]
-        rows.append(([model_swing(vtune) / current, -math.sqrt(current) / current, 1.0], 1e3 / mhz))
+        current, swing_v = tail[code], model_swing(vtune)
+        rows.append(([swing_v / current, -math.sqrt(current) / current, 1.0, 1.0 / (swing_v * math.sqrt(current))],
+                     1e3 / mhz))
     solution = least_squares(rows)
-    c_ramp, k_pair, t_sw = solution[0], solution[1] / solution[0], solution[2]
+    c_ramp, k_pair, t_sw, q_regen = solution[0], solution[1] / solution[0], solution[2], solution[3]
     worst = max(abs((sum(a * b for a, b in zip(basis, solution)) / period - 1) * 100) for basis, period in rows)
 
     hot, high = points["hot"], points["high"]
@@ -227,6 +229,7 @@ def fit(corner, points, fit_mhz):
         "c_ramp_ff": c_ramp,
         "k_pair": k_pair,
         "t_sw_ns": t_sw,
+        "q_regen": q_regen,
         "tail_per_volt": (high[0] / base16[0] - 1) / VDD_STEP,
         "tail_per_kelvin": (hot[0] / base16[0] - 1) / TEMP_STEP,
         "swing_per_volt": ((corner.vdd + VDD_STEP - high[2]) / swing16 - 1) / VDD_STEP,

@@ -26,6 +26,7 @@ module porvex_model #(
     real c_ramp;                   // timing charge per volt of ramp (fF), transient fit
     real k_pair;                   // pair's switching overdrive per sqrt(uA) (V), transient fit
     real t_sw;                     // switching time a period (ns), transient fit
+    real q_regen;                  // pair's regeneration time times dV sqrt(I), transient fit
     real tail_per_volt, tail_per_kelvin;     // relative tail current slopes, DAC run
     real swing_per_volt, swing_per_kelvin;   // relative swing slopes, core run
 
@@ -69,6 +70,7 @@ module porvex_model #(
         c_ramp           = lookup(path, "c_ramp_ff");
         k_pair           = lookup(path, "k_pair");
         t_sw             = lookup(path, "t_sw_ns");
+        q_regen          = lookup(path, "q_regen");
         tail_per_volt    = lookup(path, "tail_per_volt");
         tail_per_kelvin  = lookup(path, "tail_per_kelvin");
         swing_per_volt   = lookup(path, "swing_per_volt");
@@ -98,14 +100,17 @@ module porvex_model #(
     endfunction
 
     // Period: the ramp, dV less the pair's overdrive at the tail current, over that
-    // current, plus the switching time
+    // current, plus the switching time. The pair regenerates more slowly as the swing
+    // shrinks against its overdrive, which the last term carries.
     function automatic real period_ns();
         real tail;
+        real swing;
         real ramp;
-        tail = tail_ua();
-        ramp = swing_v() - k_pair * $sqrt(tail);
+        tail  = tail_ua();
+        swing = swing_v();
+        ramp  = swing - k_pair * $sqrt(tail);
         if (ramp < 0.0) ramp = 0.0;
-        return c_ramp * ramp / tail + t_sw;
+        return c_ramp * ramp / tail + t_sw + q_regen / (swing * $sqrt(tail));
     endfunction
 
     // CLOCK

@@ -2,7 +2,7 @@
 """Print the run time of each bench of finished sign-off runs, from their run folders.
 
 Each ngspice run is one thread, so its elapsed time from deck to last log line stands for its
-CPU time when the machine is not oversubscribed.
+CPU time when the machine is not oversubscribed. The flow's OpenROAD steps run two threads.
 """
 
 import pathlib
@@ -18,9 +18,12 @@ def bench_times(folder):
     for bench in benches:
         times = []
         for run in sorted(path for path in bench.iterdir() if path.is_dir()):
+            # A deck bench leaves run.sp and run.log, a command bench command.log.cmd and command.log
             deck, log = run / "run.sp", run / "run.log"
+            if not deck.exists():
+                deck, log = run / "command.log.cmd", run / "command.log"
             if not (deck.exists() and log.exists()):
-                sys.exit(f"bench_times: {run} has no deck or no log")
+                sys.exit(f"bench_times: {run} has no deck or command, or no log")
             times.append(log.stat().st_mtime - deck.stat().st_mtime)
         if not times:
             sys.exit(f"bench_times: {bench} has no runs")

@@ -29,9 +29,8 @@ extracted, the V-to-I converter, buffer and prescaler on the schematic. The figu
 `make test` on this revision: `signoff run` on `signoff/porvex.toml` at the five locked corners,
 with the code steps and the duty under mismatch over 12 fixed-seed samples at tt, and on
 `signoff/porvex_crossings.toml` at four crossings of process, passives, supply and temperature.
-The verdict of the whole circuit is SIGNOFF OPEN, because the model, the logic bench, the reset
-test and the flow are not built yet and stand in `signoff/pending`. The drawn core and DAC end
-SIGNOFF PASS in their own configurations.
+Every configuration ends SIGNOFF PASS, and `signoff/pending` is empty. The datasheet,
+`doc/datasheet.md`, gives each figure with its corner, source and bench.
 
 | Row | Limit | Typical (tt) | Worst, with corner | Source |
 |---|---|---|---|---|
@@ -49,8 +48,15 @@ SIGNOFF PASS in their own configurations.
 | f(31) at vtune 0.9 V, own row | at least 540 MHz | 724.4 MHz | 597.0 MHz, ss_cold | extracted, tune and ends benches |
 | Supply power at 500 MHz | at most 3 mW (stretch 1.5) | 1.43 mW | tt only | extracted, power bench |
 | Replica loop phase margin | at least 45 deg | 59.0 deg | 58.2 deg, ff_cold | extracted, replica bench |
-| Calibrated frequency, done time, model agreement | 8%, 2.5 us, 2% | | not built | model |
-| Logic bench, reset test, flow slack and routing | 0 failures, 0 unknowns, slack 0, 0 violations | | not built | logic |
+| Calibrated frequency, distance from 500 MHz | at most 8% (stretch 5%) | CAL_TT | CAL_WORST | model, model bench |
+| Done after the first reference edge | at most 2.5 us | 2.28 us | 2.28 us, every corner | model, model bench |
+| Model against transistors | at most 2% | AGREE_TT | AGREE_WORST | model and extracted core and DAC, model bench |
+| Logic bench failures | 0 | 0 | | RTL in Icarus, logic bench |
+| Unknown outputs after reset | 0 | 0 | | RTL in Icarus, reset bench |
+| Setup slack at 170 MHz, slow and fast, 5% derate | at least 0 | | 0.60 ns, slow | routed logic, flow bench |
+| Setup slack at the fast corner, own row | at least 1.2 ns | | 4.14 ns | routed logic, flow bench |
+| Hold slack, slow and fast, 5% derate | at least 0 | | 0.15 ns, fast | routed logic, flow bench |
+| Detailed-route violations | 0 | | 0 | routed logic, flow bench |
 
 The code nearest 500 MHz at vtune 0.9 V is 14 at tt, 22 at ss_cold, 18 at ss_hot, 8 at ff_cold
 and 6 at ff_hot. The lowest unity gain of the replica loop is 31.8 MHz (ss_cold).
@@ -84,13 +90,15 @@ clears bit 4 at 542 ns (the clock ran at 530 MHz over the window), then tries co
 | `make demo` | Runs the whole circuit at tt from enable through the first search decision and writes `build/demo/porvex_demo.png`. |
 | `make switching` | Splits the period at code 16 into ramp and switching time at tt, ss_hot and ff_cold, on the schematic (about 10 minutes). |
 | `make layout-png` | Renders the two layouts into `doc/` with `tools/render_layout.py`. |
+| `make soak` | Makes the model's tables at tt, ss_cold and ff_hot with the model bench, then calibrates the model 1,000 times at each while the temperature ramps between -40 and 85 C, and writes the record, a summary and a histogram to `doc/soak/` (about 15 minutes). |
 
 On a clean clone with 8 cores, `.ci/run` on this revision took 23 min 38 s and 130 CPU minutes
 (user plus sys of `make test`), and its longest single run was 7.4 minutes (the tune bench). The
 log prints each bench's runs and minutes.
 
-`make` needs ngspice 45 with XSPICE and d_cosim, Verilator, Magic, a C++ compiler and the SKY130A
-kit under `PDK_ROOT` (default `/opt/pdk`), and it stops with a message naming whatever is
+`make` needs ngspice 45 with XSPICE and d_cosim, Verilator, Icarus Verilog 13, Magic, OpenROAD
+with OpenROAD-flow-scripts under `FLOW_HOME`, a C++ compiler and the SKY130A kit under
+`PDK_ROOT` (default `/opt/pdk`), and it stops with a message naming whatever is
 missing. `.ci/run` installs the Debian and Python packages that the build and plots use and
 calls `make test` under `time`, so its log ends with the CPU time of the whole sign-off.
 
@@ -146,6 +154,64 @@ of this revision: the swing reference, the wider pair, 31 base units in the DAC 
 code step is the one from code 0, one unit in the base count), the faster OTA and the buffer's
 correction loop.
 
+## Model and calibration logic
+
+The model, `model/porvex_model.sv`, gives the clock period from the code, the fine tune, the
+supply and the temperature:
+
+T = c_ramp (dV - k_pair sqrt(I)) / I + t_sw + q_regen / (dV sqrt(I))
+
+I = I_base + sum of code[b] I_bit[b], and dV = R_sw (I_swing + I_f) with
+I_f = (v_knee / R_deg) ln(1 + exp((vtune - V_gs) / v_knee))
+
+The first term is the timing ramp over the tail current, the second the switching time, and the
+third the pair's regeneration, which slows as the swing shrinks against its overdrive. I and dV
+follow the supply and temperature through slopes measured at each corner. The model holds
+clk_out low while `en` is low and divides it by four for div_clk while div_en is high.
+
+The model bench (`model/characterise.py`) writes one table a corner, which the model reads at
+run time, so the model itself holds no simulated number.
+
+| Run | Circuit | Gives |
+|---|---|---|
+| DC | DAC, core and V-to-I with `en` high | I_base and each bit's weight (code 0, each bit alone, code 31), I_f and dV at vtune 0.5, 0.9 and 1.3 V, the slopes of I and dV over 10 K and 50 mV |
+| first transient | DAC, V-to-I, core and buffer with the clock load | clk_out at codes 0 and 31 and vtune 0.5, 0.9 and 1.3 V for a least-squares fit, and at code 8, 0.7 V, which the fit does not use |
+| Icarus | porvex_cal on the model at vtune 0.9 V | calibrated code, `cal_error_pct`, `done_us` |
+| second transient | as the first | clk_out at the calibrated code and 0.9 V |
+
+`model_error_pct` is the larger of the two distances between model and transistors at the points
+that the fit does not use. `fit_error_pct` is the largest period residual at the six fit points,
+printed so that the model's reach at the ends of the ranges stays on record (FIT_WORST).
+
+porvex_cal holds these registers:
+
+| Register | Clock | Function |
+|---|---|---|
+| start_sync[1:0] | ref_clk | start flag, cleared at once by `en` low or `rst_n` |
+| state, bit_index, phase | ref_clk | search: settle, count over 8 periods, 2 periods of drain, decide |
+| window | ref_clk | counting window |
+| count_clear | ref_clk | holds the count at 0 from each decision until the next window opens |
+| code[4:0] | ref_clk | trial and result, cleared to 10000 by `rst_n` only |
+| done, div_en | ref_clk | search finished, prescaler enable |
+| window_sync[1:0] | div_clk | synchroniser of the window |
+| count[6:0] | div_clk | prescaler edges, saturating at 127 |
+
+The logic bench checks the code and `done` of whole searches on three model tables against the
+search expected from each table's own frequencies, and the cases of the design review: a 20 ns
+`en` low between reference edges, `en` toggled with ref_clk stopped, `en` low and `rst_n` low in
+mid-search, div_clk stopped for one trial (that trial must count 0), a 210 MHz prescaler clock
+(67 counts, bit cleared) and a 2.5 GHz one (saturation at 127), and done at the 58th reference
+edge, within 2.5 us. The reset test starts with every input unknown and counts the outputs that
+are ever X or Z after `rst_n` first falls. `tests/test_logic_benches.sh` and
+`tests/test_model_bench.py` run both benches and the model's calibration on patched copies (a
+stalled search, a count that is never cleared, an output without reset, a stalled core, a dead
+prescaler), where their figures must fail.
+
+The flow constrains the three crossings between ref_clk and div_clk by name in
+`flow/porvex_cal.sdc`, each with its reason (window into its synchroniser, the count read two
+reference periods after the window closed, and the release of count_clear while window_sync is
+still low), and `flow/report.tcl` stops on any path between the clocks that no exception covers.
+
 ## Layout
 
 The core and the DAC are drawn by short Magic scripts (`layout/porvex_core.tcl`,
@@ -184,6 +250,10 @@ behind a pi of 10 fF, 90 Ohm and 10 fF.
 | power | whole circuit, code nearest 500 MHz, vtune interpolated to 500 MHz, prescaler running | `power_mw` |
 | replica | DAC, core with the replica loop probed at VBP, V-to-I, buffer; ac at codes 0 and 31 and vtune 0.5, 0.9 and 1.3 V | `pm_deg`, `ugf_min_mhz` |
 | ends | whole circuit, codes 0 and 31 at vtune 0.9 V, in the crossings configuration | `f_code0_mhz`, `f_code31_mhz` |
+| model | command `model/characterise.py`: DAC, V-to-I, core and buffer, a DC run and two transients, the fit, then the calibration logic on the model in Icarus | `cal_error_pct`, `done_us`, `model_error_pct`, `cal_code`, `f_cal_mhz`, `fit_error_pct` |
+| logic | command `bench/logic.sh`: `bench/logic_tb.sv` around porvex_cal and the model in Icarus, no corners | `failures`, `done_us` |
+| reset | command `bench/reset.sh`: `bench/reset_tb.sv` in Icarus, no corners | `unknown_outputs` |
+| flow | command `flow/run.sh`: porvex_cal through the stock OpenROAD flow on sky130hd, no corners | `setup_slack_ns`, `hold_slack_ns`, `fast_setup_slack_ns`, `route_violations`, `area_um2`, `core_area_um2` |
 
 The tune, power and ends benches apply several settings in one transient through pwl sources:
 the first is timed 70 ns after `en`, when VBP has settled, and each later one 30 ns after its
@@ -222,6 +292,8 @@ T = (Tv Ti - 1)/(Tv + Ti + 2), so the loading on both sides of the break is kept
 |---|---|
 | `tests/faults/replica_ota_swapped.patch`: the replica OTA's inputs swapped in a copy of the core | replica_pm, which finds no loop margin, at every corner |
 | `tests/faults/ct_half_open.patch`: the layout script draws no wires to one C_T half | lvs of porvex_core |
+| `tests/faults/dac_msb_swapped.patch`: the DAC's MSB steering switches driven the wrong way round, in its schematic and layout script | cal_error at ss_cold and ss_hot, where the search can reach only the first 15 units |
+| `tests/faults/nine_period_window.patch`: a counting window of nine reference periods in porvex_cal | logic_bench |
 
 ## Files
 
@@ -229,9 +301,11 @@ T = (Tv Ti - 1)/(Tv + Ti + 2), so the loading on both sides of the break is kept
 |---|---|
 | `spice/` | one subcircuit a block, and `porvex.spice`, which joins them with the logic's output cells |
 | `rtl/` | `porvex_cal.sv`, and the d_cosim wrapper with one input and one output vector |
+| `model/` | the real-number model, the blocks of its characterisation and the model bench's command |
+| `flow/` | the OpenROAD flow script of porvex_cal, its configuration, constraints and report |
 | `layout/` | the Magic scripts of the core and the DAC |
 | `bench/` | benches and their measurement scripts, and `targets.toml`, the configuration of the make targets |
 | `signoff/` | the sign-off configurations, their locked limits, the shared block list in `include/` and the open items |
-| `tests/` | measurement-script cases and planted faults |
-| `tools/` | the run-time table, the period split, and the demo and layout plots |
-| `doc/` | design review table, design notes, and the plots |
+| `tests/` | measurement-script cases, model and logic bench cases, and planted faults |
+| `tools/` | the run-time table, the period split, the demo, layout, datasheet and soak plots |
+| `doc/` | datasheet, design review table, design notes, the soak record and the plots |

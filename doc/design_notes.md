@@ -6,15 +6,19 @@ second cut's entries come first.
 
 ## Model and calibration logic
 
-- **The first model fit missed the fine-tune range.** The period was fitted exactly through
-  codes 0 and 31 at vtune 0.9 V and code 0 at 1.3 V. At ss_cold the fit then gave a negative
-  switching time and the model ran 3.0% fast at code 8, vtune 0.6 V (model bench, extracted
-  core and DAC). A sweep of codes 0, 8, 16 and 31 at vtune 0.5 to 1.3 V at tt, ss_cold and
-  ff_hot, run once outside CI, showed the charge a period growing faster than linearly with dV,
-  so a fit inside the range extrapolates badly to 0.5 V (3.8% at code 31). The fit now takes the
-  four corners of the code and tune ranges by least squares. On the same sweep, with dV taken
-  from the DC run at each setting, that fit stays within 1.0% (tt), 1.8% (ss_cold) and 1.6%
-  (ff_hot) at all 20 settings.
+- **The first model fit missed the fine-tune range.** The period T = c (dV - k sqrt(I)) / I + t_sw
+  was fitted exactly through codes 0 and 31 at vtune 0.9 V and code 0 at 1.3 V. At ss_cold the
+  fit then gave a negative switching time, and the model ran 3.0% fast at code 8, vtune 0.6 V
+  (model bench, extracted core and DAC). A sweep of codes 0, 8, 16 and 31 at vtune 0.5 to 1.3 V
+  at tt, ss_cold and ff_hot, run once outside CI, showed the charge a period growing faster than
+  linearly with dV, so a fit inside the range extrapolates badly to 0.5 V (3.8% at code 31).
+- **A least-squares fit over both ends of the ranges still left 3.7% at ss_hot.** Codes 0 and 31
+  at vtune 0.5, 0.9 and 1.3 V brought the checks within 1.5% at every corner (a sign-off run of
+  porvex.toml before the change below), but code 31 at 0.5 V, ss_hot, ran 3.9% slower than the
+  model. There the swing is smallest against the pair's overdrive, and we take the loss to be the
+  pair's slower regeneration. A term
+  q_regen / (dV sqrt(I)) takes that up, and on the same sweep the fit then stays within 0.65%
+  (tt), 0.74% (ss_cold) and 1.2% (ff_hot) at all 20 settings, with dV from the DC run.
 - **A trial with no prescaler edges kept the last count.** The counter reloaded only on a
   div_clk edge after the window opened, so a trial whose div_clk did not run read the previous
   trial's count, and at ff_cold with code 16 (51 counts) the search cleared every later bit. The

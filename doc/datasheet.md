@@ -1,0 +1,121 @@
+# Porvex datasheet
+
+Porvex is a 500 MHz CMOS clock source for the sub-LVDS output serializer of an image sensor, in
+SKY130 1.8 V devices. A source-coupled multivibrator sets the frequency from its tail current,
+timing capacitor and swing. A 5-bit current DAC sets the tail current, and the fine-tune voltage
+from a loop filter sets the swing. At every rise of `en` a successive-approximation search
+calibrates the code against a 25 MHz reference in 2.28 us, and the code is then held until the
+next enable.
+
+## Pins
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V | single supply |
+| ibias | input | 20 uA into the pin | bias reference |
+| ref_clk | input | CMOS | 25 MHz reference |
+| en | input | CMOS | enable, asynchronous; a rise starts a search |
+| rst_n | input | CMOS | logic reset, asynchronous, active low; sets the code to 10000 |
+| vtune | input | 0.5 to 1.3 V | fine tune; a higher voltage gives a lower frequency |
+| clk_out | output | CMOS | clock, held low while `en` is low |
+| code[4:0] | output | CMOS | coarse code, held between searches |
+| done | output | CMOS | search finished, low while `en` is low |
+
+## Operating conditions
+
+| Condition | Range |
+|---|---|
+| Supply | 1.62 to 1.98 V |
+| Junction temperature | -40 to 85 C |
+| Bias current | 20 uA from a source with 1 MOhm and 1 pF beside it |
+| Reference | 25 MHz, through 50 Ohm with 1 ns edges |
+| Fine tune during calibration | 0.9 V, held by the loop filter |
+| Clock load | four sky130_fd_sc_hd__dfxtp_1 clock pins behind 100 um of met2 |
+
+## Characteristics
+
+Every figure is from `make test` on this revision: `signoff run signoff/porvex.toml` at the five
+corners below, the code steps and the duty under mismatch over 12 fixed-seed samples at tt.
+Transistor figures are simulated with the core and the DAC extracted from their layouts and the
+V-to-I converter, buffer and prescaler as schematics; sign-off labels such a mixed run
+"schematic". Model figures come from the real-number model fitted at each corner to those same
+blocks.
+
+| Corner | Devices | Supply | Temperature | Resistors and capacitors |
+|---|---|---|---|---|
+| tt | typical | 1.80 V | 27 C | typical |
+| ss_cold | slow | 1.62 V | -40 C | high |
+| ss_hot | slow | 1.62 V | 85 C | high |
+| ff_cold | fast | 1.98 V | -40 C | low |
+| ff_hot | fast | 1.98 V | 85 C | low |
+
+| Parameter | Limit | Typical (tt) | Worst, with corner | Source | Bench |
+|---|---|---|---|---|---|
+| Calibrated frequency, distance from 500 MHz, vtune 0.9 V | at most 8% (stretch 5%) | CAL_TT | CAL_WORST | model | model |
+| Done after the first reference edge | at most 2.5 us | 2.28 us | 2.28 us, every corner | model | model |
+| Model against transistors, same code and fine tune | at most 2% | AGREE_TT | AGREE_WORST | model and extracted layout | model |
+| Start-up to 90% of swing, codes 0 and 31 | at most 50 ns | 36.5 ns | 36.5 ns, tt | extracted layout | startup |
+| Fine tune above f at 0.9 V, code nearest 500 MHz | at least 12% | 28.3% | 22.3%, ss_cold | extracted layout | tune |
+| Fine tune below f at 0.9 V, code nearest 500 MHz | at least 12% | 20.3% | 19.4%, ff_hot | extracted layout | tune |
+| Duty cycle, code nearest 500 MHz | 45 to 55% | 50.0% | 50.5%, ss_hot | extracted layout | tune |
+| Duty cycle under mismatch, mean ± 3 sigma | 45 to 55% | 47.7 to 52.6% | tt only | extracted layout | steps, 12 samples |
+| Smallest code step, untrimmed | at least 1% | 1.54% | tt only | extracted layout | steps, 12 samples |
+| Largest code step, untrimmed | at most 4% | 3.57% | tt only | extracted layout | steps, 12 samples |
+| Supply power at 500 MHz | at most 3 mW (stretch 1.5 mW) | 1.43 mW | tt only | extracted layout | power |
+| Clamp replica loop phase margin | at least 45 deg | 59.0 deg | 58.2 deg, ff_cold | extracted layout | replica |
+| First search decision, margin | at least 0% | 8.6% | 8.1%, ss_hot | extracted layout, logic in d_cosim | top |
+| f at code 0, vtune 0.9 V (own row) | at most 463 MHz | 338.5 MHz | 411.8 MHz, ff_hot | extracted layout | tune |
+| f at code 31, vtune 0.9 V (own row) | at least 540 MHz | 724.4 MHz | 597.0 MHz, ss_cold | extracted layout | tune |
+| Logic bench failures | 0 | 0 | | RTL, Icarus | logic |
+| Unknown outputs after reset | 0 | 0 | | RTL, Icarus | reset |
+| Setup slack at 170 MHz, 5% derate | at least 0 | | 0.60 ns, slow corner | routed logic, OpenROAD | flow |
+| Setup slack at the fast corner (own row) | at least 1.2 ns | | 4.14 ns | routed logic, OpenROAD | flow |
+| Hold slack, 5% derate | at least 0 | | 0.15 ns, fast corner | routed logic, OpenROAD | flow |
+| Detailed-route violations | 0 | | 0 | routed logic, OpenROAD | flow |
+
+The code nearest 500 MHz at vtune 0.9 V is 14 at tt, 22 at ss_cold, 18 at ss_hot, 8 at ff_cold
+and 6 at ff_hot (tune bench). The search itself ends on CODES_CAL (model bench), because a trial
+keeps its bit only while the count stays under 40.
+
+Untrimmed, the frequency under mismatch at tt has a sigma of 7.3% at code 0, 8.6% at code 16 and
+8.8% at code 31 (steps bench, 12 samples). The fine tune covers at least 19% each way at every
+corner, so the loop keeps its range after calibration.
+
+## Calibration over temperature
+
+`make soak` calibrates the model 1,000 times at each of the tt, ss_cold and ff_hot tables while
+the temperature ramps between -40 and 85 C, about 80 runs a ramp, with a fixed seed for the
+enable times. The tables come from the model bench at those corners, and the supply and
+temperature enter through the tail-current and swing slopes measured there.
+
+SOAK_TABLE
+
+![Soak histogram](soak/histogram.png)
+
+## Area
+
+| Block | Area | Source |
+|---|---|---|
+| porvex_core | 6978 um2 | drawn layout, `signoff run signoff/porvex_core.toml` |
+| porvex_dac | 5977 um2 | drawn layout, `signoff run signoff/porvex_dac.toml` |
+| porvex_cal | 1599 um2 of cells in a 3799 um2 core at 35% utilisation | OpenROAD flow on sky130hd, flow bench |
+
+The V-to-I converter, buffer and prescaler are not drawn yet.
+
+## Curves
+
+The curves are made by `tools/datasheet_plots.py` from the sign-off run of `make test` on this
+revision (`build/signoff/porvex`) and from `make demo`.
+
+![Frequency against code](datasheet/frequency_code.png)
+
+![Fine tune](datasheet/fine_tune.png)
+
+![Start-up](datasheet/startup.png)
+
+The lines are the model at each corner's table and the points the transistors of the tune
+bench. The start-up waveform is the whole circuit at tt in the demo run, core and DAC extracted.
+
+![Core layout](porvex_core_layout.png)
+
+![DAC layout](porvex_dac_layout.png)
