@@ -31,21 +31,7 @@ module model_cal;
     always #(REF_PERIOD_PS / 2.0) ref_clk = ~ref_clk;
 
     // FREQUENCY OVER 64 PERIODS
-    // A clock that gives no 64 periods within 1 us reads 0 MHz
-    task automatic measure(output real mhz);
-        realtime first;
-        mhz = 0.0;
-        fork
-            begin
-                @(posedge clk_out);
-                first = $realtime;
-                repeat (64) @(posedge clk_out);
-                mhz = 64.0 / ($realtime - first) * 1.0e6;
-            end
-            #(1.0e6);
-        join_any
-        disable fork;
-    endtask
+    `include "bench/measure.svh"
 
     initial begin
         real     mhz;

@@ -30,20 +30,7 @@ module soak;
         temp = TEMP_LOW + (TEMP_HIGH - TEMP_LOW) * (phase < 1.0 ? phase : 2.0 - phase);
     end
 
-    task automatic measure(output real mhz);
-        realtime first;
-        mhz = 0.0;
-        fork
-            begin
-                @(posedge clk_out);
-                first = $realtime;
-                repeat (64) @(posedge clk_out);
-                mhz = 64.0 / ($realtime - first) * 1.0e6;
-            end
-            #(1.0e6);
-        join_any
-        disable fork;
-    endtask
+    `include "bench/measure.svh"
 
     initial begin
         integer  seed;

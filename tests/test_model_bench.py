@@ -13,6 +13,7 @@ import characterise  # noqa: E402
 
 TABLE = ROOT / "tests/cases/logic_model_middle.tab"
 SOURCES = ["rtl/porvex_cal.sv", "model/porvex_model.sv", "bench/model_cal.sv"]
+INCLUDES = ["bench/measure.svh"]
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 failures = []
 
@@ -26,7 +27,7 @@ def check(name, condition, detail=""):
 # CALIBRATION BENCH ON COPIES
 def calibrate(scratch, name, patch=None):
     tree = scratch / name
-    for source in SOURCES:
+    for source in SOURCES + INCLUDES:
         (tree / source).parent.mkdir(parents=True, exist_ok=True)
         shutil.copy(ROOT / source, tree / source)
     if patch:

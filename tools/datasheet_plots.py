@@ -56,6 +56,16 @@ class Model:
         sys.exit(f"datasheet_plots: the model printed no frequency for {table}")
 
 
+def finish(figure, axis, xlabel, title, path):
+    axis.set_xlabel(xlabel)
+    axis.set_ylabel("clk_out (MHz)")
+    axis.set_title(title, fontsize=9)
+    axis.legend(fontsize=7)
+    axis.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(path)
+
+
 def frequency_against_code(run, model, out):
     figure, axis = plt.subplots(figsize=(6, 3.6), dpi=100)
     codes = list(range(32))
@@ -68,13 +78,8 @@ def frequency_against_code(run, model, out):
                   [tune["f_code0_mhz"], tune["f_code31_mhz"], tune["f_nearest_mhz"]],
                   "o", color=line.get_color(), markersize=4)
     axis.axhline(500, color="gray", linewidth=0.8, linestyle=":")
-    axis.set_xlabel("code")
-    axis.set_ylabel("clk_out (MHz)")
-    axis.set_title("vtune 0.9 V: model lines, extracted-core transistor points", fontsize=9)
-    axis.legend(fontsize=7)
-    axis.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(out / "frequency_code.png")
+    finish(figure, axis, "code", "vtune 0.9 V: model lines, extracted-core transistor points",
+           out / "frequency_code.png")
 
 
 def fine_tune(run, model, out):
@@ -88,13 +93,8 @@ def fine_tune(run, model, out):
         line, = axis.plot(tunes, curve, label=f"{corner}, code {code}")
         axis.plot([0.5, 0.9, 1.3], [tune["f_tune05_mhz"], tune["f_nearest_mhz"], tune["f_tune13_mhz"]],
                   "o", color=line.get_color(), markersize=4)
-    axis.set_xlabel("vtune (V)")
-    axis.set_ylabel("clk_out (MHz)")
-    axis.set_title("Code nearest 500 MHz: model lines, extracted-core transistor points", fontsize=9)
-    axis.legend(fontsize=7)
-    axis.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(out / "fine_tune.png")
+    finish(figure, axis, "vtune (V)", "Code nearest 500 MHz: model lines, extracted-core transistor points",
+           out / "fine_tune.png")
 
 
 def start_up(demo, out):

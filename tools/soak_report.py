@@ -42,8 +42,10 @@ def main():
         tables[corner] = runs
 
     # SUMMARY
+    records = ", ".join(pathlib.Path(item.partition("=")[2]).name for item in args.runs)
     lines = [
-        f"Written by tools/soak_report.py from the runs of `{args.command}` on the model.",
+        f"Written by tools/soak_report.py from the runs of `{args.command}` on the model. The records",
+        f"{records} are written by bench/soak.sv in the same command.",
         "",
         "| table | runs | failed | error mean (%) | error max (%) | done max (us) | codes | temperature (C) |",
         "|---|---|---|---|---|---|---|---|",
