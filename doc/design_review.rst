@@ -5,7 +5,7 @@ The plan was reviewed before design work by reading and hand calculation, withou
 simulation. The table keeps each fault that was shown, how the plan was fixed, and the
 test or run that now covers it. A second review of the fixed plan added item 8. A review of
 the first cut's netlists, benches and notes, with more cases run on the schematic, added
-items 9 to 13.
+items 9 to 14.
 
 .. list-table::
    :header-rows: 1
@@ -30,15 +30,17 @@ items 9 to 13.
      - high
      - The tail is the DAC alone, the period includes 2 t_sw, and C_T is recentred from
        the measured t_sw so that both ends of the code range keep equal margin.
-     - f at codes 0 and 31 printed by the tune bench at every corner. cal_error on the
-       model comes later.
+     - f at codes 0 and 31 printed by the tune bench at every corner, and cal_error on the
+       model at every corner
    * - 3
      - A planted DAC MSB of 8 units is not caught: the search still reaches 23 units and
        only ss_hot falls short, inside the 8% limit.
      - high
      - The planted fault drives the MSB steering switches the wrong way round, which
        stops the slow corners at 15 units, 16 to 22% low.
-     - cal_error fault entry, which comes later with the model
+     - dac_msb_swapped fault entry, caught by cal_error at ss_cold (14.7%). Since C_T was
+       recentred the code nearest 500 MHz at ss_hot is 18, so there the faulty search stops
+       7.8% low, inside the limit, and only ss_cold catches it
    * - 4
      - With VBP idling at vdd, swapped replica OTA inputs drive the loads to the clamp and
        the core still starts, so a start-up row does not catch the fault.
@@ -52,7 +54,8 @@ items 9 to 13.
      - medium
      - en low clears done and the start flag asynchronously, and the flag is released
        through two ref_clk flops. The held code is not cleared.
-     - RTL as built. The logic bench cases come later.
+     - logic bench cases: a 20 ns en low between reference edges, and en toggled with
+       ref_clk stopped
    * - 6
      - A full-size replica sink carried I rather than I/8 of 2I, costing 0.27 mW and
        about 1.5 mW in total with switching time.
@@ -67,7 +70,8 @@ items 9 to 13.
      - medium
      - The counter is 7 bits and saturates. The flow must show 1.2 ns of setup slack at
        the fast corner at 170 MHz, so that 210 MHz also holds.
-     - RTL as built. The 210 MHz logic bench case and flow_setup come later.
+     - logic bench cases with a 210 MHz and a 2.5 GHz prescaler clock, flow_setup and the
+       own row flow_fast_setup (4.1 ns at the fast corner)
    * - 8
      - The replica phase margin was planned at codes 0 and 31 only. The triode load's gain
        from VBP to its drop rises about 2.5 times from vtune 0.9 V to 1.3 V, which can take
@@ -122,3 +126,11 @@ items 9 to 13.
      - Comments corrected, the bias mirror set to 1.6 as specified, and the make targets
        run through signoff sim.
      - read, and make demo
+   * - 14
+     - The prescaler counter reloaded only on a div_clk edge after the window opened, so a
+       trial whose div_clk did not run kept the last trial's count (51 at ff_cold, code 16)
+       and the search cleared every later bit.
+     - medium
+     - The count is cleared for each trial from the reference side while the window is
+       closed, by count_clear, an asynchronous clear released as the window opens.
+     - logic bench case with div_clk stopped for one trial, which must count 0

@@ -48,9 +48,9 @@ Every configuration ends SIGNOFF PASS, and `signoff/pending` is empty. The datas
 | f(31) at vtune 0.9 V, own row | at least 540 MHz | 724.4 MHz | 597.0 MHz, ss_cold | extracted, tune and ends benches |
 | Supply power at 500 MHz | at most 3 mW (stretch 1.5) | 1.43 mW | tt only | extracted, power bench |
 | Replica loop phase margin | at least 45 deg | 59.0 deg | 58.2 deg, ff_cold | extracted, replica bench |
-| Calibrated frequency, distance from 500 MHz | at most 8% (stretch 5%) | CAL_TT | CAL_WORST | model, model bench |
+| Calibrated frequency, distance from 500 MHz | at most 8% (stretch 5%) | 3.54% | 3.54%, tt | model, model bench |
 | Done after the first reference edge | at most 2.5 us | 2.28 us | 2.28 us, every corner | model, model bench |
-| Model against transistors | at most 2% | AGREE_TT | AGREE_WORST | model and extracted core and DAC, model bench |
+| Model against transistors | at most 2% | 0.82% | 0.93%, ss_hot | model and extracted core and DAC, model bench |
 | Logic bench failures | 0 | 0 | | RTL in Icarus, logic bench |
 | Unknown outputs after reset | 0 | 0 | | RTL in Icarus, reset bench |
 | Setup slack at 170 MHz, slow and fast, 5% derate | at least 0 | | 0.60 ns, slow | routed logic, flow bench |
@@ -76,7 +76,8 @@ risk that this leaves.
 ![Whole circuit at tt](doc/porvex_demo.png)
 
 The plot is `make demo` on this revision (tt, core and DAC extracted): `en` rises at 12.5 ns and
-the core starts at once on the reset code 10000, clamped at first while VBP settles. The
+the core starts on the reset code 10000 once its tail current has come up (outp and outn are
+0.1 V apart 22 ns after `en`), clamped at first while VBP settles. The
 prescaler runs from 102 ns, the search counts over eight reference periods from 140 to 460 ns and
 clears bit 4 at 542 ns (the clock ran at 530 MHz over the window), then tries code 01000.
 
@@ -146,7 +147,7 @@ at the fastest corner and f(31) at the slowest miss 500 MHz by about equal ratio
 While `en` is low every block is switched off, VBP is held at vss, the clock is held low and
 the source srcp is held at vdd, so every start begins with the same half period. When `en` rises
 most of the compensation capacitance, which returns to a buffered copy of `en`, kicks VBP up,
-and the core starts at once on a clamped swing. The OTA's 30 uA tail slews VBP down to its
+and the core starts on a clamped swing as soon as its tail current arrives. The OTA's 30 uA tail slews VBP down to its
 settled value in time at every corner.
 
 Departures from the plan, with their reasons, are kept in `doc/design_notes.md`. The main ones
@@ -181,7 +182,7 @@ run time, so the model itself holds no simulated number.
 
 `model_error_pct` is the larger of the two distances between model and transistors at the points
 that the fit does not use. `fit_error_pct` is the largest period residual at the six fit points,
-printed so that the model's reach at the ends of the ranges stays on record (FIT_WORST).
+printed so that the model's reach at the ends of the ranges stays on record (at most 1.05%, at ff_hot, on this revision).
 
 porvex_cal holds these registers:
 
@@ -292,7 +293,7 @@ T = (Tv Ti - 1)/(Tv + Ti + 2), so the loading on both sides of the break is kept
 |---|---|
 | `tests/faults/replica_ota_swapped.patch`: the replica OTA's inputs swapped in a copy of the core | replica_pm, which finds no loop margin, at every corner |
 | `tests/faults/ct_half_open.patch`: the layout script draws no wires to one C_T half | lvs of porvex_core |
-| `tests/faults/dac_msb_swapped.patch`: the DAC's MSB steering switches driven the wrong way round, in its schematic and layout script | cal_error at ss_cold and ss_hot, where the search can reach only the first 15 units |
+| `tests/faults/dac_msb_swapped.patch`: the DAC's MSB steering switches driven the wrong way round, in its schematic and layout script | cal_error at ss_cold (14.7%). At ss_hot the search stops 7.8% low, inside the limit, because C_T was recentred and the code nearest 500 MHz there is 18, so the fault is caught at one of the two slow corners |
 | `tests/faults/nine_period_window.patch`: a counting window of nine reference periods in porvex_cal | logic_bench |
 
 ## Files

@@ -51,10 +51,12 @@ blocks.
 
 | Parameter | Limit | Typical (tt) | Worst, with corner | Source | Bench |
 |---|---|---|---|---|---|
-| Calibrated frequency, distance from 500 MHz, vtune 0.9 V | at most 8% (stretch 5%) | CAL_TT | CAL_WORST | model | model |
+| Calibrated frequency, distance from 500 MHz, vtune 0.9 V | at most 8% (stretch 5%) | 3.54% | 3.54%, tt | model | model |
 | Done after the first reference edge | at most 2.5 us | 2.28 us | 2.28 us, every corner | model | model |
-| Model against transistors, same code and fine tune | at most 2% | AGREE_TT | AGREE_WORST | model and extracted layout | model |
+| Model against transistors, same code and fine tune | at most 2% | 0.82% | 0.93%, ss_hot | model and extracted layout | model |
 | Start-up to 90% of swing, codes 0 and 31 | at most 50 ns | 36.5 ns | 36.5 ns, tt | extracted layout | startup |
+| Start-up, drawn core alone extracted | at most 50 ns | 34.2 ns | 34.2 ns, tt | extracted layout | startup of `signoff/porvex_core.toml` |
+| Start-up, drawn DAC alone extracted | at most 50 ns | | 32.9 ns, ss_hot | extracted layout | startup of `signoff/porvex_dac.toml` |
 | Fine tune above f at 0.9 V, code nearest 500 MHz | at least 12% | 28.3% | 22.3%, ss_cold | extracted layout | tune |
 | Fine tune below f at 0.9 V, code nearest 500 MHz | at least 12% | 20.3% | 19.4%, ff_hot | extracted layout | tune |
 | Duty cycle, code nearest 500 MHz | 45 to 55% | 50.0% | 50.5%, ss_hot | extracted layout | tune |
@@ -66,6 +68,8 @@ blocks.
 | First search decision, margin | at least 0% | 8.6% | 8.1%, ss_hot | extracted layout, logic in d_cosim | top |
 | f at code 0, vtune 0.9 V (own row) | at most 463 MHz | 338.5 MHz | 411.8 MHz, ff_hot | extracted layout | tune |
 | f at code 31, vtune 0.9 V (own row) | at least 540 MHz | 724.4 MHz | 597.0 MHz, ss_cold | extracted layout | tune |
+| f at code 0, crossings (own row) | at most 463 MHz | | 386.4 MHz, ff, 1.62 V, 85 C | extracted layout | ends of `signoff/porvex_crossings.toml` |
+| f at code 31, crossings (own row) | at least 540 MHz | | 645.9 MHz, ss, 1.98 V, -40 C | extracted layout | ends of `signoff/porvex_crossings.toml` |
 | Logic bench failures | 0 | 0 | | RTL, Icarus | logic |
 | Unknown outputs after reset | 0 | 0 | | RTL, Icarus | reset |
 | Setup slack at 170 MHz, 5% derate | at least 0 | | 0.60 ns, slow corner | routed logic, OpenROAD | flow |
@@ -74,8 +78,9 @@ blocks.
 | Detailed-route violations | 0 | | 0 | routed logic, OpenROAD | flow |
 
 The code nearest 500 MHz at vtune 0.9 V is 14 at tt, 22 at ss_cold, 18 at ss_hot, 8 at ff_cold
-and 6 at ff_hot (tune bench). The search itself ends on CODES_CAL (model bench), because a trial
-keeps its bit only while the count stays under 40.
+and 6 at ff_hot (tune bench). The search on the model ends on code 12 at tt, 21 at ss_cold, 17
+at ss_hot, 7 at ff_cold and 6 at ff_hot (model bench), because a trial keeps its bit only while
+the count stays under 40, so it settles on a code below 500 MHz.
 
 Untrimmed, the frequency under mismatch at tt has a sigma of 7.3% at code 0, 8.6% at code 16 and
 8.8% at code 31 (steps bench, 12 samples). The fine tune covers at least 19% each way at every
@@ -88,7 +93,16 @@ the temperature ramps between -40 and 85 C, about 80 runs a ramp, with a fixed s
 enable times. The tables come from the model bench at those corners, and the supply and
 temperature enter through the tail-current and swing slopes measured there.
 
-SOAK_TABLE
+| Table | Runs | Failed | Mean error | Largest error | Done, latest | Codes |
+|---|---|---|---|---|---|---|
+| tt | 1000 | 0 | 2.42% | 4.32% | 2.28 us | 12 to 13 |
+| ss_cold | 1000 | 0 | 2.26% | 4.45% | 2.28 us | 20 to 22 |
+| ff_hot | 1000 | 0 | 2.73% | 5.25% | 2.28 us | 4 to 6 |
+
+No run failed the 8% and 2.5 us limits. At the ff_hot table 11 of the 1,000 runs end above the
+5% stretch limit, all of them on code 4 between 22 and 32 C, 55 K below the table's own
+temperature, where the model extrapolates from its slopes. The record of every run is in `doc/soak/`, with the summary that
+`tools/soak_report.py` writes.
 
 ![Soak histogram](soak/histogram.png)
 

@@ -26,6 +26,12 @@ second cut's entries come first.
   each decision until the next window opens. Its release comes while window_sync is still low,
   so the count holds 0 through it.
 
+- **The DAC MSB fault is caught at ss_cold only.** The plan had the faulty search stop 16 to
+  22% low at both slow corners. With C_T recentred for the code range, the code nearest 500 MHz
+  at ss_hot is 18, so the search that can reach only the first 15 units ends 7.8% low there,
+  inside the 8% limit, while ss_cold (nearest code 22) ends 14.7% low (fault run of the model
+  bench). The design is not changed for the fault.
+
 ## Core, second cut
 
 - **dV carried the res corner.** The first cut's swing current came from the bias pin, so
