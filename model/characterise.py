@@ -13,8 +13,8 @@ FREQ_LINE = re.compile(r"^code (\d+), vtune (\S+): (\S+) MHz")
 FIGURE_LINE = re.compile(r"^(\w+) = (\S+)$")
 
 # SETTINGS
-# The fit takes both ends of the code range at both ends and the middle of the tune range,
-# so the model interpolates inside them. Code 8 at 0.7 V rides in the same transient and is
+# The fit takes codes 0 and 31, each at both ends and the middle of the tune range, so the
+# model interpolates inside them. Code 8 at 0.7 V rides in the same transient and is
 # left out of the fit, for the check with the calibrated code at 0.9 V.
 FIT_POINTS = [(0, 0.5), (0, 0.9), (0, 1.3), (31, 0.5), (31, 0.9), (31, 1.3)]
 SECOND_CHECK = (8, 0.7)

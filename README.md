@@ -87,10 +87,11 @@ clears bit 4 at 542 ns (the clock ran at 530 MHz over the window), then tries co
 |---|---|
 | `make` | Builds the calibration logic for d_cosim (Verilator through `ngspice vlnggen`). |
 | `make layout` | Runs the Magic scripts in `layout/` and writes the drawn core and DAC to `build/layout/`. |
-| `make test` | Runs the measurement-script cases in `tests/cases`, draws the layouts, then `signoff run` on every configuration in `signoff/`, prints the run time of each bench and the open items. It fails on SIGNOFF FAIL. |
+| `make test` | Runs the measurement-script cases and the model and logic bench cases, draws the layouts, then `signoff run` on every configuration in `signoff/` (with six cores or more the drawn blocks' and the crossings' configurations run on two cores beside the whole circuit's), prints the run time of each bench and the open items. It fails on SIGNOFF FAIL. |
 | `make demo` | Runs the whole circuit at tt from enable through the first search decision and writes `build/demo/porvex_demo.png`. |
 | `make switching` | Splits the period at code 16 into ramp and switching time at tt, ss_hot and ff_cold, on the schematic (about 10 minutes). |
 | `make layout-png` | Renders the two layouts into `doc/` with `tools/render_layout.py`. |
+| `make datasheet` | Draws the datasheet's curves into `doc/datasheet/` with `tools/datasheet_plots.py`, from the sign-off run that `make test` leaves and from `make demo`. |
 | `make soak` | Makes the model's tables at tt, ss_cold and ff_hot with the model bench, then calibrates the model 1,000 times at each while the temperature ramps between -40 and 85 C, and writes the record, a summary and a histogram to `doc/soak/` (about 15 minutes). |
 
 On a clean clone with 8 cores, `.ci/run` on this revision took 23 min 38 s and 130 CPU minutes
