@@ -30,12 +30,11 @@ module model_cal;
 
     always #(REF_PERIOD_PS / 2.0) ref_clk = ~ref_clk;
 
-    // FREQUENCY OVER 64 PERIODS
-    `include "bench/measure.svh"
+    // MEASUREMENTS
+    `include "bench/model_tasks.svh"
 
     initial begin
-        real     mhz;
-        realtime first_edge;
+        real     mhz, done_us;
         int      value;
 
         // The corner's supply and temperature unless given
@@ -61,18 +60,9 @@ module model_cal;
         #(T_EN_PS - $realtime);
         rst_n = 1'b1;
         #(REF_PERIOD_PS * 2.3);
-        en = 1'b1;
-        @(posedge ref_clk);
-        first_edge = $realtime;
-        fork
-            @(posedge done);
-            #(TIMEOUT_PS);
-        join_any
-        disable fork;
-
-        // A search that never ends reads as done at the time-out
+        calibrate(done_us);
         $display("cal_code = %0d", cal_code);
-        $display("done_us = %.4f", ($realtime - first_edge) * 1.0e-6);
+        $display("done_us = %.4f", done_us);
         measure(mhz);
         $display("f_cal_mhz = %.4f", mhz);
         $display("cal_error_pct = %.4f", (mhz > 500.0 ? mhz - 500.0 : 500.0 - mhz) / 5.0);

@@ -30,7 +30,7 @@ module soak;
         temp = TEMP_LOW + (TEMP_HIGH - TEMP_LOW) * (phase < 1.0 ? phase : 2.0 - phase);
     end
 
-    `include "bench/measure.svh"
+    `include "bench/model_tasks.svh"
 
     initial begin
         integer  seed;
@@ -38,7 +38,6 @@ module soak;
         integer  log;
         string   path;
         real     mhz, error_pct, done_us, temp_start;
-        realtime first_edge;
 
         if (!$value$plusargs("seed=%d", seed)) $fatal(1, "soak: no +seed");
         if (!$value$plusargs("runs=%d", runs)) $fatal(1, "soak: no +runs");
@@ -60,15 +59,7 @@ module soak;
             en = 1'b0;
             #(100000.0 + $unsigned($random(seed)) % 900000);
             temp_start = temp;
-            en = 1'b1;
-            @(posedge ref_clk);
-            first_edge = $realtime;
-            fork
-                @(posedge done);
-                #(TIMEOUT_PS);
-            join_any
-            disable fork;
-            done_us = ($realtime - first_edge) * 1.0e-6;
+            calibrate(done_us);
             measure(mhz);
             error_pct = (mhz > 500.0 ? mhz - 500.0 : 500.0 - mhz) / 5.0;
             $fdisplay(log, "%0d,%.2f,%.2f,%0d,%.3f,%.3f,%.4f,%s", run, temp_start, temp, code, mhz,

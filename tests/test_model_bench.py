@@ -13,7 +13,7 @@ import characterise  # noqa: E402
 
 TABLE = ROOT / "tests/cases/logic_model_middle.tab"
 SOURCES = ["rtl/porvex_cal.sv", "model/porvex_model.sv", "bench/model_cal.sv"]
-INCLUDES = ["bench/measure.svh"]
+INCLUDES = ["bench/model_tasks.svh"]
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 failures = []
 

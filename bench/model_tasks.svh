@@ -13,3 +13,18 @@ task automatic measure(output real mhz);
     join_any
     disable fork;
 endtask
+
+// Enable rises, then done or the time-out. A search that never ends reads as done at the
+// time-out.
+task automatic calibrate(output real done_us);
+    realtime first_edge;
+    en = 1'b1;
+    @(posedge ref_clk);
+    first_edge = $realtime;
+    fork
+        @(posedge done);
+        #(TIMEOUT_PS);
+    join_any
+    disable fork;
+    done_us = ($realtime - first_edge) * 1.0e-6;
+endtask
