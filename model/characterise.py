@@ -235,7 +235,9 @@ def fit(corner, points, fit_mhz):
         "swing_per_volt": ((corner.vdd + VDD_STEP - high[2]) / swing16 - 1) / VDD_STEP,
         "swing_per_kelvin": ((corner.vdd - hot[2]) / swing16 - 1) / TEMP_STEP,
     }
-    return table, worst
+    # The model sums the bits' weights, so code 31 checks that the DAC adds up
+    superposition = (table["i_base_ua"] + sum(table[f"i_bit{bit}_ua"] for bit in range(5))) / tail[31] - 1
+    return table, worst, superposition * 100
 
 
 # MODEL RUNS
@@ -267,7 +269,7 @@ def main():
     points = dc_run(corner)
     measured = frequencies(corner, "fit.spice", FIT_POINTS + [SECOND_CHECK])
     fit_mhz, second_mhz = measured[:-1], measured[-1]
-    table, fit_error = fit(corner, points, fit_mhz)
+    table, fit_error, superposition = fit(corner, points, fit_mhz)
     table_path = corner.dir / "porvex_model.tab"
     table_path.write_text("".join(f"{key} {value:.8g}\n" for key, value in table.items()))
 
@@ -295,6 +297,7 @@ def main():
     print(f"cal_code = {cal_code}")
     print(f"f_cal_mhz = {calibration['f_cal_mhz']:.2f}")
     print(f"fit_error_pct = {fit_error:.3f}")
+    print(f"dac_sum_error_pct = {superposition:.3f}")
 
 
 if __name__ == "__main__":
