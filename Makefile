@@ -105,10 +105,11 @@ soak: layout | tools
 	  --summary doc/soak/summary.md --histogram doc/soak/histogram.png
 
 # TESTS
-# The whole circuit's configuration takes most of the CPU time and keeps every core. With six
-# cores or more the other configurations run beside it on two more, one after another, so
-# that no core idles through its long runs and its faults. With fewer cores every
-# configuration runs alone in turn.
+# The whole circuit's configuration takes most of the CPU time. With six cores or more the
+# other configurations run beside it on two of them, one after another, so that no core idles
+# through its long runs. Ten runs on eight cores made single runs up to twice as slow, so the
+# whole circuit takes only the remaining cores. With fewer cores every configuration runs
+# alone in turn.
 MAIN_CONFIG := signoff/porvex.toml
 SIDE_CONFIGS := $(filter-out $(LIMITS) $(MAIN_CONFIG),$(CONFIGS))
 CORES := $(shell nproc)
@@ -120,8 +121,8 @@ test: $(COSIM) layout test-own
 	      echo "== signoff run -j 2 $$config"; \
 	      signoff run -j 2 $$config || exit 1; \
 	    done ) > $(BUILD)/signoff-side.log 2>&1 & side=$$!; \
-	  echo "== signoff run $(MAIN_CONFIG) (the others run beside it)"; \
-	  signoff run $(MAIN_CONFIG); main=$$?; \
+	  echo "== signoff run -j $$(($(CORES) - 2)) $(MAIN_CONFIG) (the others run beside it)"; \
+	  signoff run -j $$(($(CORES) - 2)) $(MAIN_CONFIG); main=$$?; \
 	  wait $$side; side_status=$$?; \
 	  cat $(BUILD)/signoff-side.log; \
 	  [ $$main -eq 0 ] && [ $$side_status -eq 0 ] || exit 1; \

@@ -32,6 +32,14 @@ second cut's entries come first.
   inside the 8% limit, while ss_cold (nearest code 22) ends 14.7% low (fault run of the model
   bench). The design is not changed for the fault.
 
+- **The model bench's fault reruns made CI too long.** A planted fault reruns its bench with the
+  cores shared among the three faults of the whole circuit's configuration, so the DAC MSB fault
+  ran the five model runs two at a time, over 10 minutes, and the first CI run with the model took
+  over 30 minutes. Running the other configurations beside it on more runs than cores made single
+  runs up to twice as slow. The model's transients now use a 40 ps step (60% of the time, the fit
+  points within 0.26% of a 20 ps run at tt), the benches are listed longest first, and the other
+  configurations run beside the whole circuit's on two cores that it leaves free.
+
 ## Core, second cut
 
 - **dV carried the res corner.** The first cut's swing current came from the bias pin, so
