@@ -105,27 +105,32 @@ soak: layout | tools
 	  --summary doc/soak/summary.md --histogram doc/soak/histogram.png
 
 # TESTS
-# The whole circuit's configuration takes most of the CPU time. With six cores or more the
-# other configurations run beside it on two of them, one after another, so that no core idles
-# through its long runs. Ten runs on eight cores made single runs up to twice as slow, so the
-# whole circuit takes only the remaining cores. With fewer cores every configuration runs
-# alone in turn.
+# The whole circuit's configuration takes most of the CPU time, and its planted faults share
+# its cores three ways, so in the faults the DAC fault runs its five model runs two at a time
+# and leaves cores idle. With six cores or more the other configurations start once its spec
+# check has ended, on half the cores, so they fill the faults' idle cores. More runs than
+# cores made single runs up to twice as slow, so they never start earlier. With fewer cores
+# every configuration runs alone in turn.
 MAIN_CONFIG := signoff/porvex.toml
 SIDE_CONFIGS := $(filter-out $(LIMITS) $(MAIN_CONFIG),$(CONFIGS))
 CORES := $(shell nproc)
 test: $(COSIM) layout test-own
 	@test -f $(MAIN_CONFIG) || { echo "make: no $(MAIN_CONFIG)"; exit 1; }
-	@rm -f $(BUILD)/signoff-side.log
+	@rm -f $(BUILD)/signoff-main.log $(BUILD)/signoff-main.status $(BUILD)/signoff-side.log
 	@if [ $(CORES) -ge 6 ]; then \
+	  echo "== signoff run $(MAIN_CONFIG)"; \
+	  ( PYTHONUNBUFFERED=1 signoff run $(MAIN_CONFIG); echo $$? > $(BUILD)/signoff-main.status ) | tee $(BUILD)/signoff-main.log & main=$$!; \
+	  until grep -Eq '^(PASS|FAIL) +spec ' $(BUILD)/signoff-main.log 2>/dev/null || ! kill -0 $$main 2>/dev/null; do \
+	    sleep 10; \
+	  done; \
 	  ( for config in $(SIDE_CONFIGS); do \
-	      echo "== signoff run -j 2 $$config"; \
-	      signoff run -j 2 $$config || exit 1; \
+	      echo "== signoff run -j $$(($(CORES) / 2)) $$config"; \
+	      signoff run -j $$(($(CORES) / 2)) $$config || exit 1; \
 	    done ) > $(BUILD)/signoff-side.log 2>&1 & side=$$!; \
-	  echo "== signoff run -j $$(($(CORES) - 2)) $(MAIN_CONFIG) (the others run beside it)"; \
-	  signoff run -j $$(($(CORES) - 2)) $(MAIN_CONFIG); main=$$?; \
+	  wait $$main; \
 	  wait $$side; side_status=$$?; \
 	  cat $(BUILD)/signoff-side.log; \
-	  [ $$main -eq 0 ] && [ $$side_status -eq 0 ] || exit 1; \
+	  [ "$$(cat $(BUILD)/signoff-main.status 2>/dev/null)" = 0 ] && [ $$side_status -eq 0 ] || exit 1; \
 	else \
 	  for config in $(MAIN_CONFIG) $(SIDE_CONFIGS); do \
 	    echo "== signoff run $$config"; \

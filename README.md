@@ -177,7 +177,7 @@ run time, so the model itself holds no simulated number.
 | Run | Circuit | Gives |
 |---|---|---|
 | DC | DAC, core and V-to-I with `en` high | I_base and each bit's weight (code 0, each bit alone, code 31), I_f and dV at vtune 0.5, 0.9 and 1.3 V, the slopes of I and dV over 10 K and 50 mV |
-| first transient | DAC, V-to-I, core and buffer with the clock load | clk_out at codes 0 and 31 and vtune 0.5, 0.9 and 1.3 V for a least-squares fit, and at code 8, 0.7 V, which the fit does not use |
+| first transient | DAC, V-to-I, core and buffer with the clock load, 40 ps step | clk_out at codes 0 and 31 and vtune 0.5, 0.9 and 1.3 V for a least-squares fit, and at code 8, 0.7 V, which the fit does not use |
 | Icarus | porvex_cal on the model at vtune 0.9 V | calibrated code, `cal_error_pct`, `done_us` |
 | second transient | as the first | clk_out at the calibrated code and 0.9 V |
 
