@@ -37,10 +37,8 @@ second cut's entries come first.
   ran the five model runs two at a time, for over 10 minutes, and the first CI run with the model
   was still in its faults after 40 minutes, when it was stopped. Running the other configurations beside it on more runs than cores made single
   runs up to twice as slow. The model's transients now use a 40 ps step (60% of the time, the fit
-  points within 0.26% of a 20 ps run at tt). Sign-off starts its runs in the order of the rows,
-  so two own rows on the model and power benches now stand ahead of the locked ones, and the other
-  configurations start when the whole circuit's spec check ends, to fill the cores that its
-  faults leave idle.
+  points within 0.26% of a 20 ps run at tt), and the other configurations start when the whole
+  circuit's spec check ends, to fill the cores that its faults leave idle.
 
 ## Core, second cut
 
