@@ -107,10 +107,10 @@ soak: layout | tools
 # TESTS
 # The whole circuit's configuration takes most of the CPU time, and its planted faults share
 # its cores three ways, so in the faults the DAC fault runs its five model runs two at a time
-# and leaves cores idle. With six cores or more the other configurations start once its spec
-# check has ended, on half the cores, so they fill the faults' idle cores. More runs than
-# cores made single runs up to twice as slow, so they never start earlier. With fewer cores
-# every configuration runs alone in turn.
+# and leaves the other cores idle. With six cores or more the other configurations start once
+# its spec check has ended, on all but two cores, so they fill those. More runs than cores
+# made single runs up to twice as slow, so they never start earlier. With fewer cores every
+# configuration runs alone in turn.
 MAIN_CONFIG := signoff/porvex.toml
 SIDE_CONFIGS := $(filter-out $(LIMITS) $(MAIN_CONFIG),$(CONFIGS))
 CORES := $(shell nproc)
@@ -124,8 +124,8 @@ test: $(COSIM) layout test-own
 	    sleep 10; \
 	  done; \
 	  ( for config in $(SIDE_CONFIGS); do \
-	      echo "== signoff run -j $$(($(CORES) / 2)) $$config"; \
-	      signoff run -j $$(($(CORES) / 2)) $$config || exit 1; \
+	      echo "== signoff run -j $$(($(CORES) - 2)) $$config"; \
+	      signoff run -j $$(($(CORES) - 2)) $$config || exit 1; \
 	    done ) > $(BUILD)/signoff-side.log 2>&1 & side=$$!; \
 	  wait $$main; \
 	  wait $$side; side_status=$$?; \

@@ -34,15 +34,10 @@ Vtail_meter itail_dac itail 0
 Xcore vdd 0 en itail iswing swing outp outn vbp vbp porvex_core
 Vfine_meter swing swing_vtoi 0
 Xvtoi vdd 0 en vtune swing_vtoi porvex_vtoi
-Xbuf vdd 0 en outp outn ibuf clk_out clk_pre porvex_buf
+Xbuf vdd 0 en outp outn ibuf clk_ff clk_pre porvex_buf
 
 * CLOCK LOAD
-* 100 um of met2 as a pi, then four flop clock pins, and the prescaler's input
-Cpi1 clk_out 0 10f
-Rpi clk_out clk_ff 90
-Cpi2 clk_ff 0 10f
-Xff1 clk_ff 0 0 0 vdd vdd ff_q1 sky130_fd_sc_hd__dfxtp_1
-Xff2 clk_ff 0 0 0 vdd vdd ff_q2 sky130_fd_sc_hd__dfxtp_1
-Xff3 clk_ff 0 0 0 vdd vdd ff_q3 sky130_fd_sc_hd__dfxtp_1
-Xff4 clk_ff 0 0 0 vdd vdd ff_q4 sky130_fd_sc_hd__dfxtp_1
+* The pi and four flop clock pins as their 27 fF, the prescaler's input as its 8 fF, as in the
+* steps bench. The flops themselves made the fit run about 30% longer, for frequencies within 0.01%.
+Cclock clk_ff 0 27f
 Cprescaler clk_pre 0 8f

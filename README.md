@@ -269,7 +269,10 @@ and f(31) at least 540 MHz at vtune 0.9 V. They stand in the configuration of th
 with a high supply (ss, 1.98 V, -40 C, res and cap high), fast devices hot at a low supply (ff,
 1.62 V, 85 C, res and cap low), and passives against devices (ss, 1.62 V, 85 C with res and cap
 low; ff, 1.98 V, -40 C with res and cap high). A third own row, duty_mismatch, holds the duty of
-the steps bench within 45 to 55% as mean plus and minus three sigma over the 12 samples.
+the steps bench within 45 to 55% as mean plus and minus three sigma over the 12 samples. Three
+more own rows hold the power run at 500 MHz within 0.5% (power_frequency), the fast corner's
+setup slack of the logic at 1.2 ns or more so that a 210 MHz prescaler clock also holds
+(flow_fast_setup), and, as a stretch row, the model fit's largest residual at 2% (model_fit).
 
 The decision margin is (500 - f_w)/5 + 2.5 when the logic kept bit 4 and (f_w - 500)/5 + 2.5
 when it cleared it, in percent, with f_w the clock frequency over the counting window. A wrong
