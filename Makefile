@@ -81,26 +81,34 @@ switching: tools
 # SOAK
 # 1,000 recalibrations of the model at each of three corner tables while the temperature
 # ramps between -40 and 85 C, a ramp taking about 80 runs. The tables come from the model
-# bench at those corners, and the record goes to doc/soak.
+# bench at those corners, or from the sign-off run that TABLES_FROM names
+# (make soak TABLES_FROM=build/signoff/porvex), and the record goes to doc/soak.
 SOAK_CORNERS := tt ss_cold ff_hot
 SOAK_RUNS := 1000
+TABLES_FROM ?=
 soak: layout | tools
 	rm -rf $(BUILD)/soak
 	mkdir -p $(BUILD)/soak doc/soak
 	@for corner in $(SOAK_CORNERS); do \
-	  echo "soak: model table at $$corner"; \
-	  signoff sim signoff/porvex.toml model --corner $$corner --out $(BUILD)/soak/$$corner > $(BUILD)/soak/$$corner.log 2>&1; \
-	  test -f $(BUILD)/soak/$$corner/spec/model/$$corner/porvex_model.tab || \
-	    { tail -20 $(BUILD)/soak/$$corner.log; echo "make: no model table at $$corner"; exit 1; }; \
+	  mkdir -p $(BUILD)/soak/tables/$$corner; \
+	  if [ -n "$(TABLES_FROM)" ]; then \
+	    echo "soak: model table at $$corner from $(TABLES_FROM)"; \
+	    cp $(TABLES_FROM)/spec/model/$$corner/porvex_model.tab $(BUILD)/soak/tables/$$corner/ || exit 1; \
+	  else \
+	    echo "soak: model table at $$corner"; \
+	    signoff sim signoff/porvex.toml model --corner $$corner --out $(BUILD)/soak/$$corner > $(BUILD)/soak/$$corner.log 2>&1; \
+	    cp $(BUILD)/soak/$$corner/spec/model/$$corner/porvex_model.tab $(BUILD)/soak/tables/$$corner/ || \
+	      { tail -20 $(BUILD)/soak/$$corner.log; echo "make: no model table at $$corner"; exit 1; }; \
+	  fi; \
 	done
 	iverilog -g2012 -o $(BUILD)/soak/soak.vvp rtl/porvex_cal.sv model/porvex_model.sv bench/soak.sv
 	@seed=1; for corner in $(SOAK_CORNERS); do \
 	  echo "soak: $(SOAK_RUNS) runs at $$corner, seed $$seed"; \
-	  vvp -n $(BUILD)/soak/soak.vvp +porvex_table=$(BUILD)/soak/$$corner/spec/model/$$corner/porvex_model.tab \
+	  vvp -n $(BUILD)/soak/soak.vvp +porvex_table=$(BUILD)/soak/tables/$$corner/porvex_model.tab \
 	    +seed=$$seed +runs=$(SOAK_RUNS) +ramp_us=250 +log=doc/soak/$$corner.csv > /dev/null || exit 1; \
 	  seed=$$((seed + 1)); \
 	done
-	$(PYTHON) tools/soak_report.py --expected $(SOAK_RUNS) --command "make soak" \
+	$(PYTHON) tools/soak_report.py --expected $(SOAK_RUNS) --command "make soak$(if $(TABLES_FROM), TABLES_FROM=$(TABLES_FROM))" \
 	  $(foreach corner,$(SOAK_CORNERS),--runs $(corner)=doc/soak/$(corner).csv) \
 	  --summary doc/soak/summary.md --histogram doc/soak/histogram.png
 

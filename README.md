@@ -48,9 +48,9 @@ Every configuration ends SIGNOFF PASS, and `signoff/pending` is empty. The datas
 | f(31) at vtune 0.9 V, own row | at least 540 MHz | 724.4 MHz | 597.0 MHz, ss_cold | extracted, tune and ends benches |
 | Supply power at 500 MHz | at most 3 mW (stretch 1.5) | 1.43 mW | tt only | extracted, power bench |
 | Replica loop phase margin | at least 45 deg | 59.0 deg | 58.2 deg, ff_cold | extracted, replica bench |
-| Calibrated frequency, distance from 500 MHz | at most 8% (stretch 5%) | 3.54% | 3.54%, tt | model, model bench |
+| Calibrated frequency, distance from 500 MHz | at most 8% (stretch 5%) | 3.53% | 3.63%, ff_hot | model, model bench |
 | Done after the first reference edge | at most 2.5 us | 2.28 us | 2.28 us, every corner | model, model bench |
-| Model against transistors | at most 2% | 0.82% | 0.93%, ss_hot | model and extracted core and DAC, model bench |
+| Model against transistors | at most 2% | 0.84% | 0.94%, ss_hot | model and extracted core and DAC, model bench |
 | Logic bench failures | 0 | 0 | | RTL in Icarus, logic bench |
 | Unknown outputs after reset | 0 | 0 | | RTL in Icarus, reset bench |
 | Setup slack at 170 MHz, slow and fast, 5% derate | at least 0 | | 0.60 ns, slow | routed logic, flow bench |
@@ -73,6 +73,12 @@ sigma at tt, but not at the worst corners: f(31) at ss_cold is 19% above 500 MHz
 for three sigma, and f(0) at ff_hot is 2.7 sigma below it. `doc/design_notes.md` gives the yield
 risk that this leaves.
 
+`make soak TABLES_FROM=build/signoff/porvex`, on the tables of this revision's sign-off run,
+calibrated the model 1,000 times at each of the tt, ss_cold and ff_hot tables over temperature
+ramps between -40 and 85 C. No run failed, and the largest distance from 500 MHz was 5.27% (ff_hot
+table, 20 to 32 C). `doc/soak/summary.md` has the table and `doc/soak/histogram.png` the
+histogram.
+
 ![Whole circuit at tt](doc/porvex_demo.png)
 
 The plot is `make demo` on this revision (tt, core and DAC extracted): `en` rises at 12.5 ns and
@@ -92,11 +98,13 @@ clears bit 4 at 542 ns (the clock ran at 530 MHz over the window), then tries co
 | `make switching` | Splits the period at code 16 into ramp and switching time at tt, ss_hot and ff_cold, on the schematic (about 10 minutes). |
 | `make layout-png` | Renders the two layouts into `doc/` with `tools/render_layout.py`. |
 | `make datasheet` | Draws the datasheet's curves into `doc/datasheet/` with `tools/datasheet_plots.py`, from the sign-off run that `make test` leaves and from `make demo`. |
-| `make soak` | Makes the model's tables at tt, ss_cold and ff_hot with the model bench, then calibrates the model 1,000 times at each while the temperature ramps between -40 and 85 C, and writes the record, a summary and a histogram to `doc/soak/` (about 15 minutes). |
+| `make soak` | Makes the model's tables at tt, ss_cold and ff_hot with the model bench (or takes them from a sign-off run, `TABLES_FROM=build/signoff/porvex`), then calibrates the model 1,000 times at each while the temperature ramps between -40 and 85 C, and writes the record, a summary and a histogram to `doc/soak/` (about 10 minutes, 2 with TABLES_FROM). |
 
-On a clean clone with 8 cores, `.ci/run` on this revision took 23 min 38 s and 130 CPU minutes
-(user plus sys of `make test`), and its longest single run was 7.4 minutes (the tune bench). The
-log prints each bench's runs and minutes.
+On a clean clone with 8 cores, `.ci/run` on this revision took 28 min 39 s and 188.6 CPU
+minutes (user plus sys of `make test`), both close to their bounds of 30 and 190. Its longest
+single runs were a top run (9.1 minutes) and a tune run (8.8 minutes) with every core busy. In an
+earlier sign-off run of the whole circuit's configuration with nothing beside it, the longest top
+and tune runs took 5.8 and 5.6 minutes. The log prints each bench's runs and minutes.
 
 `make` needs ngspice 45 with XSPICE and d_cosim, Verilator, Icarus Verilog 13, Magic, OpenROAD
 with OpenROAD-flow-scripts under `FLOW_HOME`, a C++ compiler and the SKY130A kit under

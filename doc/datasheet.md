@@ -51,9 +51,9 @@ blocks.
 
 | Parameter | Limit | Typical (tt) | Worst, with corner | Source | Bench |
 |---|---|---|---|---|---|
-| Calibrated frequency, distance from 500 MHz, vtune 0.9 V | at most 8% (stretch 5%) | 3.54% | 3.54%, tt | model | model |
+| Calibrated frequency, distance from 500 MHz, vtune 0.9 V | at most 8% (stretch 5%) | 3.53% | 3.63%, ff_hot | model | model |
 | Done after the first reference edge | at most 2.5 us | 2.28 us | 2.28 us, every corner | model | model |
-| Model against transistors, same code and fine tune | at most 2% | 0.82% | 0.93%, ss_hot | model and extracted layout | model |
+| Model against transistors, same code and fine tune | at most 2% | 0.84% | 0.94%, ss_hot | model and extracted layout | model |
 | Start-up to 90% of swing, codes 0 and 31 | at most 50 ns | 36.5 ns | 36.5 ns, tt | extracted layout | startup |
 | Start-up, drawn core alone extracted | at most 50 ns | 34.2 ns | 34.2 ns, tt | extracted layout | startup of `signoff/porvex_core.toml` |
 | Start-up, drawn DAC alone extracted | at most 50 ns | | 32.9 ns, ss_hot | extracted layout | startup of `signoff/porvex_dac.toml` |
@@ -78,8 +78,8 @@ blocks.
 | Detailed-route violations | 0 | | 0 | routed logic, OpenROAD | flow |
 
 The code nearest 500 MHz at vtune 0.9 V is 14 at tt, 22 at ss_cold, 18 at ss_hot, 8 at ff_cold
-and 6 at ff_hot (tune bench). The search on the model ends on code 12 at tt, 21 at ss_cold, 17
-at ss_hot, 7 at ff_cold and 6 at ff_hot (model bench), because a trial keeps its bit only while
+and 6 at ff_hot (tune bench). The search on the model ends on code 12 at tt, 22 at ss_cold, 17
+at ss_hot, 7 at ff_cold and 5 at ff_hot (model bench), because a trial keeps its bit only while
 the count stays under 40, so it settles on a code below 500 MHz.
 
 Untrimmed, the frequency under mismatch at tt has a sigma of 7.3% at code 0, 8.6% at code 16 and
@@ -88,21 +88,22 @@ corner, so the loop keeps its range after calibration.
 
 ## Calibration over temperature
 
-`make soak` calibrates the model 1,000 times at each of the tt, ss_cold and ff_hot tables while
+`make soak TABLES_FROM=build/signoff/porvex`, run on the sign-off run of `make test` on this
+revision, calibrates the model 1,000 times at each of the tt, ss_cold and ff_hot tables while
 the temperature ramps between -40 and 85 C, about 80 runs a ramp, with a fixed seed for the
-enable times. The tables come from the model bench at those corners, and the supply and
+enable times. The tables are those of the model bench at those corners, and the supply and
 temperature enter through the tail-current and swing slopes measured there.
 
 | Table | Runs | Failed | Mean error | Largest error | Done, latest | Codes |
 |---|---|---|---|---|---|---|
-| tt | 1000 | 0 | 2.42% | 4.32% | 2.28 us | 12 to 13 |
-| ss_cold | 1000 | 0 | 2.26% | 4.45% | 2.28 us | 20 to 22 |
-| ff_hot | 1000 | 0 | 2.73% | 5.25% | 2.28 us | 4 to 6 |
+| tt | 1000 | 0 | 2.45% | 4.31% | 2.28 us | 12 to 13 |
+| ss_cold | 1000 | 0 | 2.23% | 4.54% | 2.28 us | 20 to 22 |
+| ff_hot | 1000 | 0 | 2.69% | 5.27% | 2.28 us | 4 to 6 |
 
-No run failed the 8% and 2.5 us limits. At the ff_hot table 11 of the 1,000 runs end above the
-5% stretch limit, all of them on code 4 between 22 and 32 C, 55 K below the table's own
-temperature, where the model extrapolates from its slopes. The record of every run is in `doc/soak/`, with the summary that
-`tools/soak_report.py` writes.
+No run failed the 8% and 2.5 us limits. At the ff_hot table 10 of the 1,000 runs end above the
+5% stretch limit, all of them on code 4 between 19 and 32 C, about 60 K below the table's own
+temperature, where the model extrapolates from its slopes. The record of every run is in
+`doc/soak/`, with the summary that `tools/soak_report.py` writes.
 
 ![Soak histogram](soak/histogram.png)
 

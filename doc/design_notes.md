@@ -37,8 +37,10 @@ second cut's entries come first.
   ran the five model runs two at a time, for over 10 minutes, and the first CI run with the model
   was still in its faults after 40 minutes, when it was stopped. Running the other configurations beside it on more runs than cores made single
   runs up to twice as slow. The model's transients now use a 40 ps step (60% of the time, the fit
-  points within 0.26% of a 20 ps run at tt), and the other configurations start when the whole
-  circuit's spec check ends, to fill the cores that its faults leave idle.
+  points within 0.26% of a 20 ps run at tt), its buffer drives capacitors in place of the flops
+  (30% less time, frequencies within 0.01%), and the other configurations start when the whole
+  circuit's spec check ends, to fill the cores that its faults leave idle. CI then took 28 min
+  39 s and 188.6 CPU minutes, close to both bounds.
 
 ## Core, second cut
 
