@@ -6,7 +6,7 @@ import re
 import subprocess
 import sys
 
-ROOT = pathlib.Path.cwd()
+ROOT = pathlib.Path(__file__).resolve().parent.parent
 STD_CELLS = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 DC_LINE = re.compile(r"^dc (\S+) tail (\S+) fine (\S+) swing (\S+)$")
 FREQ_LINE = re.compile(r"^code (\d+), vtune (\S+): (\S+) MHz")
@@ -141,8 +141,13 @@ def frequencies(corner, name, settings):
 
 
 # FIT
+def knee_shape(vtune, v_gs, knee):
+    # (vtune - Vgs) above the knee, rounded off below it
+    return knee * math.log1p(math.exp((vtune - v_gs) / knee))
+
+
 def softplus_current(vtune, r_deg, v_gs, knee):
-    return knee / r_deg * math.log1p(math.exp((vtune - v_gs) / knee)) * 1e3
+    return knee_shape(vtune, v_gs, knee) / r_deg * 1e3
 
 
 def fit_vtoi(fine):
@@ -151,14 +156,11 @@ def fit_vtoi(fine):
     if not 0 < low < mid < high:
         fail(f"V-to-I currents not rising with vtune: {low}, {mid}, {high} uA")
 
-    def shape(vtune, v_gs, knee):
-        return knee * math.log1p(math.exp((vtune - v_gs) / knee))
-
     def v_gs_for(knee):
         lo, hi = -1.0, 2.0
         for _ in range(100):
             v_gs = (lo + hi) / 2
-            ratio = shape(TUNES[2], v_gs, knee) / shape(TUNES[1], v_gs, knee)
+            ratio = knee_shape(TUNES[2], v_gs, knee) / knee_shape(TUNES[1], v_gs, knee)
             lo, hi = (v_gs, hi) if ratio < high / mid else (lo, v_gs)
         return (lo + hi) / 2
 
@@ -166,12 +168,12 @@ def fit_vtoi(fine):
     knee = 0.005
     while knee < 0.4:
         v_gs = v_gs_for(knee)
-        error = abs(shape(TUNES[0], v_gs, knee) / shape(TUNES[1], v_gs, knee) - low / mid)
+        error = abs(knee_shape(TUNES[0], v_gs, knee) / knee_shape(TUNES[1], v_gs, knee) - low / mid)
         if best is None or error < best[0]:
             best = (error, knee, v_gs)
         knee *= 1.01
     _, knee, v_gs = best
-    r_deg = shape(TUNES[1], v_gs, knee) / mid * 1e3
+    r_deg = knee_shape(TUNES[1], v_gs, knee) / mid * 1e3
     return r_deg, v_gs, knee
 
 
@@ -245,8 +247,8 @@ def fit(corner, points, fit_mhz):
 
 
 # MODEL RUNS
-def compile_model(corner):
-    binary = corner.dir / "model_cal.vvp"
+def compile_model(folder):
+    binary = folder / "model_cal.vvp"
     sources = ["rtl/porvex_cal.sv", "model/porvex_model.sv", "bench/model_cal.sv"]
     result = subprocess.run(["iverilog", "-g2012", "-o", str(binary), *sources], cwd=ROOT,
                             capture_output=True, text=True)
@@ -255,7 +257,7 @@ def compile_model(corner):
     return binary
 
 
-def run_model(corner, binary, table, *plusargs):
+def run_model(binary, table, *plusargs):
     result = subprocess.run(["vvp", "-n", str(binary), f"+porvex_table={table}", *plusargs],
                             cwd=ROOT, capture_output=True, text=True, timeout=120)
     if result.returncode != 0 or "FATAL" in result.stdout or "ERROR" in result.stdout:
@@ -277,8 +279,8 @@ def main():
     table_path = corner.dir / "porvex_model.tab"
     table_path.write_text("".join(f"{key} {value:.8g}\n" for key, value in table.items()))
 
-    binary = compile_model(corner)
-    calibration = run_model(corner, binary, table_path, "+vtune=0.9")
+    binary = compile_model(corner.dir)
+    calibration = run_model(binary, table_path, "+vtune=0.9")
     for name in ("cal_code", "done_us", "f_cal_mhz", "cal_error_pct"):
         if name not in calibration:
             fail(f"the calibration run printed no {name}")
@@ -288,7 +290,7 @@ def main():
     transistor_mhz = frequencies(corner, "check.spice", checks[:1]) + [second_mhz]
     errors = []
     for (code, vtune), reference in zip(checks, transistor_mhz):
-        model_mhz = run_model(corner, binary, table_path, f"+code={code}", f"+vtune={vtune}").get("f_mhz")
+        model_mhz = run_model(binary, table_path, f"+code={code}", f"+vtune={vtune}").get("f_mhz")
         if model_mhz is None:
             fail(f"the model printed no frequency at code {code}, vtune {vtune} V")
         errors.append(abs(model_mhz / reference - 1) * 100)

@@ -2,7 +2,6 @@
 import argparse
 import pathlib
 import re
-import subprocess
 import sys
 import tempfile
 
@@ -16,6 +15,8 @@ CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 DEMO_SIGNALS = ["outp", "outn", "clk_out", "div_clk", "code4", "code3", "done", "en", "ref_clk"]
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+import characterise  # noqa: E402
 
 
 def figures(log):
@@ -42,18 +43,13 @@ def bench_log(run, bench, corner):
 
 class Model:
     def __init__(self, work):
-        self.binary = work / "model_cal.vvp"
-        sources = ["rtl/porvex_cal.sv", "model/porvex_model.sv", "bench/model_cal.sv"]
-        subprocess.run(["iverilog", "-g2012", "-o", str(self.binary), *sources], cwd=ROOT, check=True)
+        self.binary = characterise.compile_model(work)
 
     def mhz(self, table, code, vtune):
-        result = subprocess.run(["vvp", "-n", str(self.binary), f"+porvex_table={table}", f"+code={code}",
-                                 f"+vtune={vtune}"], cwd=ROOT, capture_output=True, text=True, check=True)
-        for line in result.stdout.splitlines():
-            match = FIGURE.match(line.strip())
-            if match and match.group(1) == "f_mhz":
-                return float(match.group(2))
-        sys.exit(f"datasheet_plots: the model printed no frequency for {table}")
+        mhz = characterise.run_model(self.binary, table, f"+code={code}", f"+vtune={vtune}").get("f_mhz")
+        if mhz is None:
+            sys.exit(f"datasheet_plots: the model printed no frequency for {table}")
+        return mhz
 
 
 def finish(figure, axis, xlabel, title, path):
