@@ -258,7 +258,7 @@ array set index {
     SD,enb 0  SD,xswing 0  SD,sense 0  SD,nref 0
     SD,enp 1  SD,iswing 1  SD,boost 1  SD,ibias 1
     SD,xbuf 2  SD,vbp 2  SD,ibuf 3
-    NG,enp 0  NG,en 1  NG,sense 1  NG,boost 2  NG,enb 3  NG,ibias 4
+    NG,enp 0  NG,en 1  NG,sense 1  NG,boost 2  NG,enb 3  NG,ibias 4  NG,gate_filter 2  NG,bypass 1
 }
 foreach n {0 1 2 3 4} {
     array set index [list PG,code$n 1 PG,cb$n 2 SD,cb$n 0 SD,ct$n 1 NG,code$n 1 NG,cb$n 2]
@@ -344,7 +344,8 @@ mos XMRS NRS 73 vbp enp nref
 
 # INPUT MIRROR
 # Thirteen 3.2/1 fingers in one row, MIN (m) and MREF (r) placed symmetric about the
-# middle, so the ratio is exactly 1.6, with a dummy (d) at each end.
+# middle, so the ratio is exactly 1.6, with a dummy (d) at each end. MREF's gates take
+# the filtered line, so each finger has its own gate stub.
 set x_mirror 88.5
 set y_gate [expr {$y_n - 3.2 - 0.275}]
 set k 0
@@ -353,8 +354,16 @@ foreach finger [split drrmrmrmrmrmrrd ""] {
     dev XMM$k NMU $x [base NMU $y_n]
     rect metal1 [expr {$x - 0.76}] $y_n [expr {$x - 0.53}] [expr {$y_vss + 0.15}]
     switch $finger {
-        m {stub ibias SD [expr {$x + 0.645}] [expr {$y_n - 0.16}]}
-        r {stub nref SD [expr {$x + 0.645}] [expr {$y_n - 0.16}]}
+        m {
+            stub ibias SD [expr {$x + 0.645}] [expr {$y_n - 0.16}]
+            rect metal1 [expr {$x - 0.48}] [expr {$y_gate - 0.115}] [expr {$x + 0.48}] [expr {$y_gate + 0.115}]
+            stub ibias NG $x [expr {$y_gate - 0.05}]
+        }
+        r {
+            stub nref SD [expr {$x + 0.645}] [expr {$y_n - 0.16}]
+            rect metal1 [expr {$x - 0.48}] [expr {$y_gate - 0.115}] [expr {$x + 0.48}] [expr {$y_gate + 0.115}]
+            stub gate_filter NG $x [expr {$y_gate - 0.05}]
+        }
         d {
             rect metal1 [expr {$x + 0.53}] $y_n [expr {$x + 0.76}] [expr {$y_vss + 0.15}]
             rect metal1 [expr {$x - 0.76}] [expr {$y_gate - 0.115}] [expr {$x + 0.48}] [expr {$y_gate + 0.115}]
@@ -363,9 +372,74 @@ foreach finger [split drrmrmrmrmrmrrd ""] {
     }
     incr k
 }
-rect metal1 [expr {$x_mirror - 6 * 1.9 - 0.48}] [expr {$y_gate - 0.115}] \
-    [expr {$x_mirror + 6 * 1.9 + 0.48}] [expr {$y_gate + 0.115}]
-stub ibias NG $x_mirror [expr {$y_gate - 0.05}]
+
+proc plate_to_vss {x} {
+    global y_vss
+    rect via1 [expr {$x - 0.13}] [expr {$y_vss - 0.13}] [expr {$x + 0.13}] [expr {$y_vss + 0.13}]
+    rect metal2 [expr {$x - 0.2}] [expr {$y_vss - 0.2}] [expr {$x + 0.2}] [expr {$y_vss + 0.2}]
+    rect via2 [expr {$x - 0.14}] [expr {$y_vss - 0.14}] [expr {$x + 0.14}] [expr {$y_vss + 0.14}]
+}
+
+# GATE FILTER
+# The MIMs and the resistors sit right of the array. The MIM's bottom plate is tied to the vss
+# rail in the margin right of its top plate, where no capm lies over the vias.
+# A MIM of side w spans w + 1.86 by w + 0.4 about its origin, and its bottom plate is reached
+# at w/2 - 0.1 right of the origin.
+proc mim {name w x y top} {
+    box values [um $x] [um $y] [um $x] [um $y]
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $w l $w
+    set x0 [expr {$x + ($w + 1.86) / 2.0}]
+    set y0 [expr {$y + ($w + 0.4) / 2.0}]
+    set x_drop [expr {$x0 - 2.0}]
+    set y_track [track_y NG $top]
+    rect metal4 [expr {$x_drop - 0.3}] [expr {$y_track - 0.2}] [expr {$x_drop + 0.3}] [expr {$y0 - $w / 2.0 + 0.6}]
+    rect via3 [expr {$x_drop - 0.16}] [expr {$y_track - 0.16}] [expr {$x_drop + 0.16}] [expr {$y_track + 0.16}]
+    reach NG $top $x_drop
+    plate_to_vss [expr {$x0 + $w / 2.0 - 0.1}]
+    return [expr {$x + $w + 1.86}]
+}
+set y_cap -12.5
+set x_end [mim XCFILTER 30 111.5 $y_cap gate_filter]
+
+# Twenty 27 um segments in series, both ends at the bottom
+set x_res [expr {$x_end + 2.0}]
+set y_res -13.0
+box values [um $x_res] [um $y_res] [um $x_res] [um $y_res]
+magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 XRFILTER w 0.35 l 27 nx 20 snake 1 guard 0
+set y_end [expr {$y_res + 1.08}]
+proc resistor_ends {x nets} {
+    global y_res y_end
+    foreach net $nets x_term [list [expr {$x + 0.175}] [expr {$x + 15.945}]] {
+        rect metal1 [expr {$x_term - 0.175}] $y_res [expr {$x_term + 0.175}] [expr {$y_res + 2.16}]
+        foreach y_contact [list [expr {$y_end - 0.5}] [expr {$y_end + 0.5}]] {
+            rect mcon [expr {$x_term - 0.085}] [expr {$y_contact - 0.085}] [expr {$x_term + 0.085}] [expr {$y_contact + 0.085}]
+        }
+        stub $net NG $x_term $y_end
+    }
+}
+resistor_ends $x_res {gate_filter ibias}
+
+# FILTER BYPASS
+# The same resistor and a 20 um MIM delay enb, and the switch sits right of them
+set x_res [expr {$x_res + 18.0}]
+box values [um $x_res] [um $y_res] [um $x_res] [um $y_res]
+magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 XRBYP w 0.35 l 27 nx 20 snake 1 guard 0
+resistor_ends $x_res {enb bypass}
+
+set x_end [mim XCBYP 20 [expr {$x_res + 18.0}] $y_cap bypass]
+rect metal1 [expr {$x_last + 1.9}] [expr {$y_vss - 0.15}] [expr {$x_end - 0.5}] [expr {$y_vss + 0.15}]
+
+set x_switch [expr {$x_end + 3.0}]
+set y_switch -8.0
+box values [um [expr {$x_switch - 0.365}]] [um [expr {$y_switch - 0.365 - 0.495}]] \
+    [um [expr {$x_switch - 0.365}]] [um [expr {$y_switch - 0.365 - 0.495}]]
+magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt XMBYP w 0.42 l 0.15 nf 1 guard 0 topc 0
+stub ibias NG [expr {$x_switch - 0.22}] [expr {$y_switch - 0.16}]
+stub gate_filter NG [expr {$x_switch + 0.22}] [expr {$y_switch - 0.16}]
+set y_gate_switch [expr {$y_switch - 0.42 - 0.325}]
+rect metal1 [expr {$x_switch - 0.13}] [expr {$y_gate_switch - 0.115}] [expr {$x_switch + 1.6}] [expr {$y_gate_switch + 0.115}]
+stub bypass NG [expr {$x_switch + 1.5}] $y_gate_switch
+rail p [expr {$x_end - 1.0}] [expr {$x_switch - 1.0}] $y_vss
 
 # SUPPLY RAILS AND STRAPS
 rail n -3.3 [expr {$x_last + 1.9}] $y_vdd
