@@ -77,18 +77,44 @@ XTAILP2 srcp itail vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.
 XTAILP3 srcp itail vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * CLAMP REPLICA
-* Two load units carry two itail, a quarter of 2I. A single unit let the core swing drift up to
-* 23% from the replica drop under mismatch, and the second unit costs 34 uA at code 14.
+* Eight load units, as many as one side of the core, carry eight itail, the 2I of a side. With two
+* units the replica loads' threshold mismatch alone gave a 7.5% frequency sigma at ss_cold, code 31,
+* because the OTA turns any replica error into a VBP shift that the core loads follow with a gain
+* near 2. Eight units cost about 0.4 mW at 500 MHz.
 * The pair unit with its gate at vdd gives the replica sinks the drain voltage of an on-side tail sink.
 XREPLOAD0 replica vbp vdd vdd sky130_fd_pr__pfet_01v8 W=3.6 L=0.15 ad=1.044 as=1.044 pd=7.78 ps=7.78
 XREPLOAD1 replica vbp vdd vdd sky130_fd_pr__pfet_01v8 W=3.6 L=0.15 ad=1.044 as=1.044 pd=7.78 ps=7.78
+XREPLOAD2 replica vbp vdd vdd sky130_fd_pr__pfet_01v8 W=3.6 L=0.15 ad=1.044 as=1.044 pd=7.78 ps=7.78
+XREPLOAD3 replica vbp vdd vdd sky130_fd_pr__pfet_01v8 W=3.6 L=0.15 ad=1.044 as=1.044 pd=7.78 ps=7.78
+XREPLOAD4 replica vbp vdd vdd sky130_fd_pr__pfet_01v8 W=3.6 L=0.15 ad=1.044 as=1.044 pd=7.78 ps=7.78
+XREPLOAD5 replica vbp vdd vdd sky130_fd_pr__pfet_01v8 W=3.6 L=0.15 ad=1.044 as=1.044 pd=7.78 ps=7.78
+XREPLOAD6 replica vbp vdd vdd sky130_fd_pr__pfet_01v8 W=3.6 L=0.15 ad=1.044 as=1.044 pd=7.78 ps=7.78
+XREPLOAD7 replica vbp vdd vdd sky130_fd_pr__pfet_01v8 W=3.6 L=0.15 ad=1.044 as=1.044 pd=7.78 ps=7.78
 XRREP0 vdd replica vss sky130_fd_pr__res_high_po W=0.35 L=27
 XRREP1 vdd replica vss sky130_fd_pr__res_high_po W=0.35 L=27
+XRREP2 vdd replica vss sky130_fd_pr__res_high_po W=0.35 L=27
+XRREP3 vdd replica vss sky130_fd_pr__res_high_po W=0.35 L=27
+XRREP4 vdd replica vss sky130_fd_pr__res_high_po W=0.35 L=27
+XRREP5 vdd replica vss sky130_fd_pr__res_high_po W=0.35 L=27
+XRREP6 vdd replica vss sky130_fd_pr__res_high_po W=0.35 L=27
+XRREP7 vdd replica vss sky130_fd_pr__res_high_po W=0.35 L=27
 XREPCLAMP0 replica replica vdd vdd sky130_fd_pr__pfet_01v8 W=0.7 L=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
 XREPCLAMP1 replica replica vdd vdd sky130_fd_pr__pfet_01v8 W=0.7 L=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
-XREPPAIR replica vdd replica_src vss sky130_fd_pr__nfet_01v8 W=9 L=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ a quarter of the pair, as its current
+XREPCLAMP2 replica replica vdd vdd sky130_fd_pr__pfet_01v8 W=0.7 L=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XREPCLAMP3 replica replica vdd vdd sky130_fd_pr__pfet_01v8 W=0.7 L=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XREPCLAMP4 replica replica vdd vdd sky130_fd_pr__pfet_01v8 W=0.7 L=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XREPCLAMP5 replica replica vdd vdd sky130_fd_pr__pfet_01v8 W=0.7 L=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XREPCLAMP6 replica replica vdd vdd sky130_fd_pr__pfet_01v8 W=0.7 L=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XREPCLAMP7 replica replica vdd vdd sky130_fd_pr__pfet_01v8 W=0.7 L=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XREPPAIR replica vdd replica_src vss sky130_fd_pr__nfet_01v8 W=36 L=0.15 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ the pair's width, as its current
 XREPTAIL0 replica_src itail vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XREPTAIL1 replica_src itail vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XREPTAIL2 replica_src itail vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XREPTAIL3 replica_src itail vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XREPTAIL4 replica_src itail vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XREPTAIL5 replica_src itail vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XREPTAIL6 replica_src itail vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XREPTAIL7 replica_src itail vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * SWING REFERENCE
 * dV = R_sw (V_ref / R_ref + I_f), resistor ratios times a gate voltage, so dV does not move
@@ -110,6 +136,8 @@ XOFFGATE gate_ref en_b vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.2
 
 * OTA
 * Long-channel mirrors keep the replica error within 3% of the swing over the whole VBP range.
+* Mirrors and a pair twice as wide were tried against mismatch, but slewed VBP so much slower
+* from its kick that start-up at ss_cold, code 31, took 51 ns.
 * The tail and the swing mirror share the iswing line, and a short gate line lets the OTA pull
 * VBP down from its kick about 10 ns sooner after the DAC starts.
 XOTATAIL0 ota_tail iswing vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 30 uA, slews VBP from its kick to 0.47 V at ss_cold, code 31, in time
@@ -130,7 +158,8 @@ XOUTDOWN vbp_ota mirror_low vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0
 * COMPENSATION
 * The dominant pole is on vbp_ota, so a loop broken between vbp_ota and vbp keeps it.
 * Most of the capacitance returns to en_buf, which kicks VBP to about 0.7 vdd against the
-* gate load of the loads when en rises.
+* gate load of the loads when en rises. en_buf falls slowly, so the same capacitance cannot
+* drive VBP below vss when en falls.
 * The core then starts at once on a clamped swing while the OTA brings VBP down.
 XCOMPSUPPLY vbp_ota en_buf sky130_fd_pr__cap_mim_m3_1 W=13.5 L=13.5 $ unity gain at least 41 MHz at codes 0 and 31
 XCOMPGROUND vbp_ota vss sky130_fd_pr__cap_mim_m3_1 W=4.5 L=4.5
@@ -139,7 +168,7 @@ XCOMPGROUND vbp_ota vss sky130_fd_pr__cap_mim_m3_1 W=4.5 L=4.5
 XENINVP en_b en vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XENINVN en_b en vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XENBUFP en_buf en_b vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XENBUFN en_buf en_b vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XENBUFN en_buf en_b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak, en_buf falls over tens of ns while XOFFVBP holds VBP
 XOFFTAIL itail en_b vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XOFFSWING iswing en_b vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XOFFVBP vbp_ota en_b vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
