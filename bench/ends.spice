@@ -7,7 +7,7 @@ Porvex frequency at both ends of the code range, vtune 0.9 V
 .include spice/porvex_div4.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.param t_en=20n vtune=0.9
+.param t_en=5n vtune=0.9
 .include bench/frame.spice
 
 * CODE LINES, PRESCALER STOPPED AS AFTER CALIBRATION
@@ -23,6 +23,8 @@ Vdiv_en cal_div_en 0 0
 .csparam t_en={t_en}
 .control
 save v(clk_ff) i(vdd)
+* A 40 ps step moved f(0) and f(31) by at most 0.4% against 20 ps (tune bench, tt and ff_hot)
+set tran_step = 40p
 set codes = ( 0 31 )
 set tunes = ( 0.9 0.9 )
 source bench/frequency.ngs

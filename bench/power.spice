@@ -7,7 +7,7 @@ Porvex supply power at 500 MHz
 .include spice/porvex_div4.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.param t_en=20n vtune=0.9
+.param t_en=5n vtune=0.9
 .include bench/frame.spice
 
 * CODE LINES, PRESCALER RUNNING
@@ -23,6 +23,9 @@ Vdiv_en cal_div_en 0 {vdd}
 .csparam t_en={t_en}
 .control
 save v(clk_ff) i(vdd)
+* A 40 ps step moved the frequencies by at most 0.4% against 20 ps (tune bench, tt and ff_hot)
+* and the power at 500 MHz by 0.3% (tt)
+set tran_step = 40p
 source bench/nearest.ngs
 
 * FINE-TUNE TRIM
@@ -30,7 +33,9 @@ source bench/nearest.ngs
 * whichever half of the curve brackets it, timed once more
 set codes = ( $nearest $nearest )
 set tunes = ( 0.5 1.3 )
+set settle_ns = 16
 source bench/frequency.ngs
+unset settle_ns
 let tune_points = vector(3)
 let freq_points = vector(3)
 let tune_points[0] = 0.5

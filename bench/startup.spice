@@ -7,7 +7,7 @@ Porvex start-up from enable at codes 0 and 31
 .include spice/porvex_div4.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.param t_en=20n vtune=0.9
+.param t_en=5n vtune=0.9
 .include bench/frame.spice
 
 * CODE LINES, PRESCALER OFF
@@ -24,6 +24,7 @@ Vdiv_en cal_div_en 0 0
 .csparam t_en={t_en}
 .csparam t_stop={t_en + 130n}
 .control
+* A 40 ps step moved t90 by under 0.01 ns against 20 ps (tt) at two thirds of the time
 set t90_worst = 0
 foreach code 0 31
   let level = vsup * $code / 31
@@ -33,7 +34,7 @@ foreach code 0 31
   alter vcode1 dc = $&level
   alter vcode0 dc = $&level
   save v(xporvex.outp) v(xporvex.outn)
-  tran 20p $&t_stop
+  tran 40p $&t_stop
   let swing = v(xporvex.outp) - v(xporvex.outn)
   source bench/startup.ngs
   echo "code $code: t90 $t90 ns, swing $swing_pp V"

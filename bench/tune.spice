@@ -7,7 +7,7 @@ Porvex fine-tune range and duty cycle at the code nearest 500 MHz
 .include spice/porvex_div4.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.param t_en=20n vtune=0.9
+.param t_en=5n vtune=0.9
 .include bench/frame.spice
 
 * CODE LINES, PRESCALER STOPPED AS AFTER CALIBRATION
@@ -23,12 +23,17 @@ Vdiv_en cal_div_en 0 0
 .csparam t_en={t_en}
 .control
 save v(clk_ff) i(vdd)
+* A 40 ps step moved the frequencies by at most 0.4% and the fine-tune reach by at most 0.06
+* points against 20 ps (tt and ff_hot)
+set tran_step = 40p
 source bench/nearest.ngs
 source bench/tune_range.ngs
 
 echo "above_pct = $above_pct"
 echo "below_pct = $below_pct"
 echo "duty_pct = $duty_nearest"
+echo "duty_min_pct = $duty_low_nearest"
+echo "duty_max_pct = $duty_high_nearest"
 echo "nearest_code = $nearest"
 echo "f_nearest_mhz = $f_nearest"
 echo "f_code0_mhz = $f_code0"

@@ -1,12 +1,22 @@
 #!/usr/bin/env python3
 """Print the run time of each bench of finished sign-off runs, from their run folders.
 
-Each ngspice run is one thread, so its elapsed time from deck to last log line stands for its
-CPU time when the machine is not oversubscribed. The flow's OpenROAD steps run two threads.
+Each ngspice run is one thread, so its elapsed time from the start of its log to the last log
+line stands for its CPU time when the machine is not oversubscribed. The flow's OpenROAD steps
+run two threads.
 """
 
 import pathlib
+import subprocess
 import sys
+
+
+def started(deck, log):
+    # Sign-off writes a deck before a core is free for it, so a run starts when its log is
+    # created. Where the file system keeps no creation time, the deck's time stands in.
+    result = subprocess.run(["stat", "-c", "%W", str(log)], capture_output=True, text=True)
+    created = int(result.stdout) if result.returncode == 0 and result.stdout.strip().isdigit() else 0
+    return created if created > 0 else deck.stat().st_mtime
 
 
 def bench_times(folder):
@@ -24,7 +34,7 @@ def bench_times(folder):
                 deck, log = run / "command.log.cmd", run / "command.log"
             if not (deck.exists() and log.exists()):
                 sys.exit(f"bench_times: {run} has no deck or command, or no log")
-            times.append(log.stat().st_mtime - deck.stat().st_mtime)
+            times.append(log.stat().st_mtime - started(deck, log))
         if not times:
             sys.exit(f"bench_times: {bench} has no runs")
         rows.append((bench.name, times))
