@@ -420,17 +420,12 @@ proc resistor_ends {x nets} {
 resistor_ends $x_res {gate_filter ibias}
 
 # FILTER BYPASS
-# The same resistor and a 20 um MIM delay enb, and the switch sits right of them
-set x_res [expr {$x_res + 18.0}]
-box values [um $x_res] [um $y_res] [um $x_res] [um $y_res]
-magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 XRBYP w 0.35 l 27 nx 20 snake 1 guard 0
-resistor_ends $x_res {enb bypass}
-
-set x_end [mim XCBYP 20 [expr {$x_res + 18.0}] $y_cap bypass]
-rect metal1 [expr {$x_last + 1.9}] [expr {$y_vss - 0.15}] [expr {$x_end - 0.5}] [expr {$y_vss + 0.15}]
-
-set x_switch [expr {$x_end + 3.0}]
-set y_switch -8.0
+# The switch sits right beside R_filter, so the gate_filter track ends before the bypass track
+# begins. Run side by side, the two tracks coupled the bypass ramp into the filter (1.4 mV
+# over 500 ns at tt). The same resistor and a 20 um MIM delay enb right of the switch.
+set x_switch [expr {$x_res + 19.1}]
+set y_switch -6.0
+rail p [expr {$x_switch - 2.2}] [expr {$x_switch - 1.2}] $y_vss
 box values [um [expr {$x_switch - 0.365}]] [um [expr {$y_switch - 0.365 - 0.495}]] \
     [um [expr {$x_switch - 0.365}]] [um [expr {$y_switch - 0.365 - 0.495}]]
 magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt XMBYP w 0.42 l 0.15 nf 1 guard 0 topc 0
@@ -439,7 +434,14 @@ stub gate_filter NG [expr {$x_switch + 0.22}] [expr {$y_switch - 0.16}]
 set y_gate_switch [expr {$y_switch - 0.42 - 0.325}]
 rect metal1 [expr {$x_switch - 0.13}] [expr {$y_gate_switch - 0.115}] [expr {$x_switch + 1.6}] [expr {$y_gate_switch + 0.115}]
 stub bypass NG [expr {$x_switch + 1.5}] $y_gate_switch
-rail p [expr {$x_end - 1.0}] [expr {$x_switch - 1.0}] $y_vss
+
+set x_res [expr {$x_switch + 3.0}]
+box values [um $x_res] [um $y_res] [um $x_res] [um $y_res]
+magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 XRBYP w 0.35 l 27 nx 20 snake 1 guard 0
+resistor_ends $x_res {enb bypass}
+
+set x_end [mim XCBYP 20 [expr {$x_res + 18.0}] $y_cap bypass]
+rect metal1 [expr {$x_last + 1.9}] [expr {$y_vss - 0.15}] [expr {$x_end - 0.5}] [expr {$y_vss + 0.15}]
 
 # SUPPLY RAILS AND STRAPS
 rail n -3.3 [expr {$x_last + 1.9}] $y_vdd
