@@ -1,0 +1,37 @@
+Jitter scripts with a resistor that makes no noise must fail
+* expect failure
+.param sink_ohm=1k
+Vin in 0 dc 0 ac 1
+Rin in 0 1k
+Vmeter sink 0 0
+Rsink sink 0 {sink_ohm}
+Hsink sink_noise 0 Vmeter 1
+Rnode node 0 1k
+Cnode node 0 1p
+Rcheck check 0 10k noisy=0
+Icheck 0 check 1u
+.control
+set period_value = 2e-9
+set i_side = 100e-6
+set slope_ramp = 1e8
+set slope_comp = 1e9
+noise v(check) vin dec 10 1meg 10meg
+setplot previous
+let check_density = onoise_spectrum[0] ^ 2
+let noise_ratio = check_density / (4 * boltz * 300.15 * 10k)
+set resistor_noise_ratio = "$&noise_ratio"
+noise v(sink_noise) vin dec 100 1meg 10g
+set weighting = 1
+source bench/jitter_integral.ngs
+set ramp_integral = $integral_value
+noise v(node) vin dec 100 1meg 10g
+set weighting = 2
+source bench/jitter_integral.ngs
+set threshold_integral = $integral_value
+noise v(node) vin dec 100 1meg 10g
+set weighting = 3
+source bench/jitter_integral.ngs
+set edge_integral = $integral_value
+source bench/jitter_combine.ngs
+.endc
+.end
