@@ -102,8 +102,8 @@ XCF2 filter_p filter_n sky130_fd_pr__cap_mim_m3_1 W=3.5 L=3.5 $ 24.5 fF, 5 ns di
 
 * DUTY CORRECTION
 * The pair steers its tail between the load diodes. More current in d2 strengthens the
-* pull-up of comp, which shortens the high time of clk. The loop gain is 4 to 6 at tt and
-* ss_cold and about 15 at ff_hot.
+* pull-up of comp, which shortens the high time of clk. The loop gain is 1.5 to 2.6 at 12.5 MHz
+* and crosses one at 19 to 31 MHz with 65 deg of margin or more.
 XMS1 d2 filter_p steer_tail vss sky130_fd_pr__nfet_01v8_lvt W=6 L=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ LVT and wide, weak inversion at a 0.9 V common mode
 XMS2 d1 filter_n steer_tail vss sky130_fd_pr__nfet_01v8_lvt W=6 L=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ LVT and wide, weak inversion at a 0.9 V common mode
 XMST steer_tail ibuf vss vss sky130_fd_pr__nfet_01v8 W=1.2 L=0.5 ad=0.35 as=0.35 pd=2.98 ps=2.98 $ 12 uA, moves the duty up to 20 points either way at tt
