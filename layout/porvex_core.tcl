@@ -10,11 +10,11 @@ set sizes {
     clamp      0.7    0.15   1    8
     tail       4      1      1    4
     taildiode  4      1      1    1
-    reppair    36     0.15   1    1
-    repload    3.6    0.15   1    8
-    rrep       0.35   27     -    8
-    repclamp   0.7    0.15   1    8
-    reptail    4      1      1    8
+    reppair    9      0.15   1    1
+    repload    3.6    0.15   1    2
+    rrep       0.35   27     -    2
+    repclamp   0.7    0.15   1    2
+    reptail    4      1      1    2
     ct         8      8       -    1
     rswing     0.35   30.5   -    1
     swdiode    1      2      1    2

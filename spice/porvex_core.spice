@@ -77,44 +77,20 @@ XTAILP2 srcp itail vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.
 XTAILP3 srcp itail vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * CLAMP REPLICA
-* Eight load units, as many as one side of the core, carry eight itail, the 2I of a side. With two
-* units the replica loads' threshold mismatch alone gave a 7.5% frequency sigma at ss_cold, code 31,
-* because the OTA turns any replica error into a VBP shift that the core loads follow with a gain
-* near 2. Eight units cost about 0.4 mW at 500 MHz.
+* Two load units carry two itail, a quarter of 2I. A single unit let the core swing drift up to
+* 23% from the replica drop under mismatch, and the second unit costs 34 uA at code 14. Their
+* threshold mismatch still gives most of the untrimmed spread, but eight units stopped the
+* extracted core at ff_hot, code 31, vtune 0.5 V.
 * The pair unit with its gate at vdd gives the replica sinks the drain voltage of an on-side tail sink.
 XREPLOAD0 replica vbp vdd vdd sky130_fd_pr__pfet_01v8 W=3.6 L=0.15 ad=1.044 as=1.044 pd=7.78 ps=7.78
 XREPLOAD1 replica vbp vdd vdd sky130_fd_pr__pfet_01v8 W=3.6 L=0.15 ad=1.044 as=1.044 pd=7.78 ps=7.78
-XREPLOAD2 replica vbp vdd vdd sky130_fd_pr__pfet_01v8 W=3.6 L=0.15 ad=1.044 as=1.044 pd=7.78 ps=7.78
-XREPLOAD3 replica vbp vdd vdd sky130_fd_pr__pfet_01v8 W=3.6 L=0.15 ad=1.044 as=1.044 pd=7.78 ps=7.78
-XREPLOAD4 replica vbp vdd vdd sky130_fd_pr__pfet_01v8 W=3.6 L=0.15 ad=1.044 as=1.044 pd=7.78 ps=7.78
-XREPLOAD5 replica vbp vdd vdd sky130_fd_pr__pfet_01v8 W=3.6 L=0.15 ad=1.044 as=1.044 pd=7.78 ps=7.78
-XREPLOAD6 replica vbp vdd vdd sky130_fd_pr__pfet_01v8 W=3.6 L=0.15 ad=1.044 as=1.044 pd=7.78 ps=7.78
-XREPLOAD7 replica vbp vdd vdd sky130_fd_pr__pfet_01v8 W=3.6 L=0.15 ad=1.044 as=1.044 pd=7.78 ps=7.78
 XRREP0 vdd replica vss sky130_fd_pr__res_high_po W=0.35 L=27
 XRREP1 vdd replica vss sky130_fd_pr__res_high_po W=0.35 L=27
-XRREP2 vdd replica vss sky130_fd_pr__res_high_po W=0.35 L=27
-XRREP3 vdd replica vss sky130_fd_pr__res_high_po W=0.35 L=27
-XRREP4 vdd replica vss sky130_fd_pr__res_high_po W=0.35 L=27
-XRREP5 vdd replica vss sky130_fd_pr__res_high_po W=0.35 L=27
-XRREP6 vdd replica vss sky130_fd_pr__res_high_po W=0.35 L=27
-XRREP7 vdd replica vss sky130_fd_pr__res_high_po W=0.35 L=27
 XREPCLAMP0 replica replica vdd vdd sky130_fd_pr__pfet_01v8 W=0.7 L=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
 XREPCLAMP1 replica replica vdd vdd sky130_fd_pr__pfet_01v8 W=0.7 L=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
-XREPCLAMP2 replica replica vdd vdd sky130_fd_pr__pfet_01v8 W=0.7 L=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
-XREPCLAMP3 replica replica vdd vdd sky130_fd_pr__pfet_01v8 W=0.7 L=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
-XREPCLAMP4 replica replica vdd vdd sky130_fd_pr__pfet_01v8 W=0.7 L=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
-XREPCLAMP5 replica replica vdd vdd sky130_fd_pr__pfet_01v8 W=0.7 L=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
-XREPCLAMP6 replica replica vdd vdd sky130_fd_pr__pfet_01v8 W=0.7 L=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
-XREPCLAMP7 replica replica vdd vdd sky130_fd_pr__pfet_01v8 W=0.7 L=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
-XREPPAIR replica vdd replica_src vss sky130_fd_pr__nfet_01v8 W=36 L=0.15 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ the pair's width, as its current
+XREPPAIR replica vdd replica_src vss sky130_fd_pr__nfet_01v8 W=9 L=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ a quarter of the pair, as its current
 XREPTAIL0 replica_src itail vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XREPTAIL1 replica_src itail vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XREPTAIL2 replica_src itail vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XREPTAIL3 replica_src itail vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XREPTAIL4 replica_src itail vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XREPTAIL5 replica_src itail vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XREPTAIL6 replica_src itail vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XREPTAIL7 replica_src itail vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * SWING REFERENCE
 * dV = R_sw (V_ref / R_ref + I_f), resistor ratios times a gate voltage, so dV does not move
