@@ -85,21 +85,21 @@ switching: tools
 # (make soak TABLES_FROM=build/signoff/porvex), and the record goes to doc/soak.
 SOAK_CORNERS := tt ss_cold ff_hot
 SOAK_RUNS := 1000
+SOAK_CORES ?= 2
+comma := ,
 TABLES_FROM ?=
 soak: layout | tools
 	rm -rf $(BUILD)/soak
 	mkdir -p $(BUILD)/soak doc/soak
+	@if [ -z "$(TABLES_FROM)" ]; then \
+	  echo "soak: model tables at $(SOAK_CORNERS) on $(SOAK_CORES) cores"; \
+	  signoff sim signoff/porvex.toml model --corner $(subst $(eval) ,$(comma),$(SOAK_CORNERS)) -j $(SOAK_CORES) \
+	    --out $(BUILD)/soak/model > $(BUILD)/soak/model.log 2>&1; \
+	fi
 	@for corner in $(SOAK_CORNERS); do \
 	  mkdir -p $(BUILD)/soak/tables/$$corner; \
-	  if [ -n "$(TABLES_FROM)" ]; then \
-	    echo "soak: model table at $$corner from $(TABLES_FROM)"; \
-	    cp $(TABLES_FROM)/spec/model/$$corner/porvex_model.tab $(BUILD)/soak/tables/$$corner/ || exit 1; \
-	  else \
-	    echo "soak: model table at $$corner"; \
-	    signoff sim signoff/porvex.toml model --corner $$corner --out $(BUILD)/soak/$$corner > $(BUILD)/soak/$$corner.log 2>&1; \
-	    cp $(BUILD)/soak/$$corner/spec/model/$$corner/porvex_model.tab $(BUILD)/soak/tables/$$corner/ || \
-	      { tail -20 $(BUILD)/soak/$$corner.log; echo "make: no model table at $$corner"; exit 1; }; \
-	  fi; \
+	  cp $(or $(TABLES_FROM),$(BUILD)/soak/model)/spec/model/$$corner/porvex_model.tab $(BUILD)/soak/tables/$$corner/ || \
+	    { tail -20 $(BUILD)/soak/model.log 2>/dev/null; echo "make: no model table at $$corner"; exit 1; }; \
 	done
 	iverilog -g2012 -o $(BUILD)/soak/soak.vvp rtl/porvex_cal.sv model/porvex_model.sv bench/soak.sv
 	@seed=1; for corner in $(SOAK_CORNERS); do \

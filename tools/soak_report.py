@@ -24,6 +24,14 @@ def read_runs(path):
     return runs
 
 
+# Codes of the runs that started in a band of temperature
+def code_range(runs, band):
+    codes = [int(run["code"]) for run in runs if band(float(run["temp_start_c"]))]
+    if not codes:
+        sys.exit("soak_report: no run started at an end of the temperature range")
+    return f"{min(codes)} to {max(codes)}"
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--runs", action="append", required=True, help="CORNER=FILE.csv")
@@ -47,8 +55,9 @@ def main():
         f"Written by tools/soak_report.py from the runs of `{args.command}` on the model. The records",
         f"{records} are written by bench/soak.sv in the same command.",
         "",
-        "| table | runs | failed | error mean (%) | error max (%) | done max (us) | codes | temperature (C) |",
-        "|---|---|---|---|---|---|---|---|",
+        "| table | runs | failed | error mean (%) | error max (%) | done max (us) | codes | codes below -30 C "
+        "| codes above 75 C | temperature (C) |",
+        "|---|---|---|---|---|---|---|---|---|---|",
     ]
     for corner, runs in tables.items():
         errors = [float(run["error_pct"]) for run in runs]
@@ -56,9 +65,11 @@ def main():
         codes = [int(run["code"]) for run in runs]
         temps = [float(run["temp_start_c"]) for run in runs]
         failed = sum(run["result"] != "pass" for run in runs)
+        cold = code_range(runs, lambda temp: temp < -30)
+        hot = code_range(runs, lambda temp: temp > 75)
         lines.append(
             f"| {corner} | {len(runs)} | {failed} | {statistics.mean(errors):.2f} | {max(errors):.2f} "
-            f"| {max(done):.3f} | {min(codes)} to {max(codes)} | {min(temps):.0f} to {max(temps):.0f} |")
+            f"| {max(done):.3f} | {min(codes)} to {max(codes)} | {cold} | {hot} | {min(temps):.0f} to {max(temps):.0f} |")
     failures = [(corner, run) for corner, runs in tables.items() for run in runs if run["result"] != "pass"]
     lines.append("")
     if failures:
