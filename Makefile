@@ -128,7 +128,7 @@ test: $(COSIM) layout test-own
 	@if [ $(CORES) -ge 6 ]; then \
 	  echo "== signoff run $(MAIN_CONFIG)"; \
 	  ( PYTHONUNBUFFERED=1 signoff run $(MAIN_CONFIG); echo $$? > $(BUILD)/signoff-main.status ) | tee $(BUILD)/signoff-main.log & main=$$!; \
-	  until grep -Eq '^(PASS|FAIL) +spec ' $(BUILD)/signoff-main.log 2>/dev/null || ! kill -0 $$main 2>/dev/null; do \
+	  until grep -Eq '^(PASS|FAIL|OPEN) +spec ' $(BUILD)/signoff-main.log 2>/dev/null || ! kill -0 $$main 2>/dev/null; do \
 	    sleep 10; \
 	  done; \
 	  ( for config in $(SIDE_CONFIGS); do \
