@@ -5,7 +5,8 @@ The plan was reviewed before design work by reading and hand calculation, withou
 simulation. The table keeps each fault that was shown, how the plan was fixed, and the
 test or run that now covers it. A second review of the fixed plan added item 8. A review of
 the first cut's netlists, benches and notes, with more cases run on the schematic, added
-items 9 to 14.
+items 9 to 14. A review of the built second cut, which read its netlists, benches, model and
+notes and ran more cases through ``signoff sim``, added items 15 to 19.
 
 .. list-table::
    :header-rows: 1
@@ -134,3 +135,57 @@ items 9 to 14.
      - The count is cleared for each trial from the reference side while the window is
        closed, by count_clear, an asynchronous clear released as the window opens.
      - logic bench case with div_clk stopped for one trial, which must count 0
+   * - 15
+     - The bias pin's 1 pF to vdd carried supply ripple into the DAC's input mirror, which had
+       no filter. At tt, code 16, the tail current moved 257 %/V of supply at 10 MHz and
+       325 %/V at 30 MHz, and a 20 mV supply step moved the clock from 533 to 553 MHz for about
+       20 ns, about 0.4 cycles of phase that no loop on a 25 MHz reference removes.
+     - high
+     - MREF takes its gate through a 160 kHz low-pass (560 kOhm and 1.8 pF), shorted in standby
+       and for some tens of ns after en rises by a switch whose gate ramps down slowly, so
+       start-up and calibration are unchanged. The ripple rows are met at tt, ss_hot, ff_cold
+       and ff_hot but missed at ss_cold (55 and 65 %/V), where other paths remain, and the step
+       row is missed at every corner (1.2 to 2.2%). Both stand on the pending list with their
+       attempts.
+     - ripple bench (ac from vdd to the tail current at 1, 10 and 30 MHz) and supply bench
+       (20 mV step while running) at every corner, and the planted fault
+       bias_filter_bypassed
+   * - 16
+     - The model carried supply and temperature only through slopes of I and dV taken over
+       10 K and 50 mV, so away from a table's own temperature its drift was about a third of the
+       circuit's, and the soak exercised that (the ss_cold table at 85 C picked code 21 where
+       the ss_hot transistors need about 17).
+     - medium
+     - Each corner's table carries its process fitted at the other end of the temperature
+       range, and the model blends the two periods. Supply ends carry I and dV.
+     - model_temperature row on the model bench at every corner, and make soak on the new
+       tables
+   * - 17
+     - The buffer's duty-correction loop had no stability figure, and the duty row averaged
+       eight periods, so a duty alternating period by period would have passed.
+     - medium
+     - The loop's margin is shown by tone injection at the filter inputs in a transient (65 deg
+       or more at every corner, so the loop was not changed), and the tune bench prints the
+       lowest and highest single-period duty.
+     - duty_loop_pm row on the duty_loop bench, duty_period_low and duty_period_high rows on
+       the tune bench, at every corner, and the cases duty_alternating and
+       frequency_alternating_duty
+   * - 18
+     - The untrimmed frequency sigma was 7.3 to 8.8% at tt and 10.2% at ss_cold, code 31, so
+       mean minus three sigma there fell far below 500 MHz.
+     - high
+     - A split of the samples by device group put most of it on the two replica load units
+       (7.5% of 9.1% at ss_cold, code 31). Eight replica units cut the sigma there to 7.1%, but
+       stopped the extracted core at ff_hot, code 31, vtune 0.5 V, so the replica stays at two
+       units. Mean plus three sigma of f(0) at ff_hot meets its row, and mean minus three sigma
+       of f(31) at ss_cold misses, so that row stands on the pending list with its attempts.
+     - spread_high (ss_cold) and spread_low (ff_hot) benches under the 12 samples, and the
+       sigma at tt from the steps bench
+   * - 19
+     - The compensation capacitor returned to en_buf drove VBP to -0.18 V when en fell after
+       running (tt, code 16), so the load gates saw vdd plus 0.18 V and the drains on vbp_ota
+       conducted to the substrate.
+     - medium
+     - en_buf falls through a weak W=0.42 L=8 device while XOFFVBP holds VBP, so VBP stays above
+       -6 mV.
+     - enable_fall row on the supply bench at every corner, and the case enable_fall_below

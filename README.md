@@ -25,32 +25,43 @@ SystemVerilog calibrates the code against a 25 MHz reference, so no coarse-tune 
 ## Results
 
 The core and the DAC are drawn, and every whole-circuit figure below is simulated with both
-extracted, the V-to-I converter, buffer and prescaler on the schematic. The figures are from
-`make test` on this revision: `signoff run` on `signoff/porvex.toml` at the five locked corners,
-with the code steps and the duty under mismatch over 12 fixed-seed samples at tt, and on
-`signoff/porvex_crossings.toml` at four crossings of process, passives, supply and temperature.
-Every configuration ends SIGNOFF PASS, and `signoff/pending` is empty. The datasheet,
+extracted, the V-to-I converter, buffer and prescaler on the schematic. The figures are from a
+clean clone's `.ci/run` (`make test`) on fb34bde: `signoff run` on `signoff/porvex.toml` at the
+five locked corners, with the code steps, the duty and the spread under 12 fixed-seed mismatch
+samples, on `signoff/porvex_crossings.toml` at four crossings of process, passives, supply and
+temperature, and on the two drawn blocks' configurations. Every row of the specification is met.
+`signoff/porvex.toml` ends SIGNOFF OPEN, because four of the project's own rows of the third cut
+are missed and stand in `signoff/pending` with their best figures and attempts. The datasheet,
 `doc/datasheet.md`, gives each figure with its corner, source and bench.
 
 | Row | Limit | Typical (tt) | Worst, with corner | Source |
 |---|---|---|---|---|
-| First search decision, margin | at least 0% | 8.6% | 8.1%, ss_hot | extracted core and DAC, top bench |
-| Start-up to 90% of swing, codes 0 and 31 | at most 50 ns | 36.5 ns | 36.5 ns, tt | extracted core and DAC, startup bench |
-| Start-up, drawn core alone extracted | at most 50 ns | 34.2 ns | 34.2 ns, tt | extracted core, startup bench of porvex_core |
-| Start-up, drawn DAC alone extracted | at most 50 ns | 24.9 ns | 32.9 ns, ss_hot | extracted DAC, startup bench of porvex_dac |
-| Fine tune above f at 0.9 V | at least 12% | 28.3% | 22.3%, ss_cold | extracted, tune bench |
+| First search decision, margin | at least 0% | 8.3% | 8.3%, tt | extracted core and DAC, top bench |
+| Start-up to 90% of swing, codes 0 and 31 | at most 50 ns | 37.3 ns | 37.3 ns, tt | extracted core and DAC, startup bench |
+| Start-up, drawn core alone extracted | at most 50 ns | 34.1 ns | 34.1 ns, tt | extracted core, startup bench of porvex_core |
+| Start-up, drawn DAC alone extracted | at most 50 ns | 25.6 ns | 33.8 ns, ss_hot | extracted DAC, startup bench of porvex_dac |
+| Fine tune above f at 0.9 V | at least 12% | 27.7% | 22.7%, ss_cold | extracted, tune bench |
 | Fine tune below f at 0.9 V | at least 12% | 20.3% | 19.4%, ff_hot | extracted, tune bench |
-| Duty cycle at the nearest code | 45 to 55% | 50.0% | 50.0 to 50.5% | extracted, tune bench |
-| Duty under mismatch, mean ± 3 sigma | 45 to 55% | | 47.7 to 52.6%, tt | extracted, steps bench, 12 samples |
-| Smallest code step, 12 samples | at least 1% | | 1.54%, tt sample 11 | extracted, steps bench |
-| Largest code step, 12 samples | at most 4% | | 3.57%, tt sample 2 | extracted, steps bench |
-| f(0) at vtune 0.9 V, own row | at most 463 MHz | 338.5 MHz | 411.8 MHz, ff_hot | extracted, tune and ends benches |
-| f(31) at vtune 0.9 V, own row | at least 540 MHz | 724.4 MHz | 597.0 MHz, ss_cold | extracted, tune and ends benches |
-| Supply power at 500 MHz | at most 3 mW (stretch 1.5) | 1.43 mW | tt only | extracted, power bench |
-| Replica loop phase margin | at least 45 deg | 59.0 deg | 58.2 deg, ff_cold | extracted, replica bench |
-| Calibrated frequency, distance from 500 MHz | at most 8% (stretch 5%) | 3.53% | 3.63%, ff_hot | model, model bench |
+| Duty cycle at the nearest code | 45 to 55% | 50.0% | 49.96 to 50.54% | extracted, tune bench |
+| Single-period duty at the nearest code, own rows | 45 to 55% | 49.91 to 50.09% | 49.85% (ff_hot) to 50.55% (ss_hot) | extracted, tune bench |
+| Duty under mismatch, mean ± 3 sigma | 45 to 55% | | 47.8 to 52.5%, tt | extracted, steps bench, 12 samples |
+| Smallest code step, 12 samples | at least 1% | | 1.62%, tt sample 12 | extracted, steps bench |
+| Largest code step, 12 samples | at most 4% | | 3.80%, tt sample 4 | extracted, steps bench |
+| f(0) at vtune 0.9 V, own row | at most 463 MHz | 337.4 MHz | 412.0 MHz, ff_hot | extracted, tune and ends benches |
+| f(31) at vtune 0.9 V, own row | at least 540 MHz | 721.9 MHz | 575.3 MHz, ss_cold | extracted, tune and ends benches |
+| Supply power at 500 MHz | at most 3 mW (stretch 1.5) | 1.42 mW | tt only | extracted, power bench |
+| Replica loop phase margin | at least 45 deg | 59.3 deg | 58.7 deg, ff_cold | extracted, replica bench |
+| Duty-correction loop phase margin, own row | at least 45 deg | 84.6 deg | 66.5 deg, ss_cold | extracted core and DAC, duty_loop bench |
+| Tail current against supply ripple at 10 MHz, own row | at most 50 %/V | 28.8 %/V | 54.8 %/V, ss_cold, missed | extracted, ripple bench |
+| Tail current against supply ripple at 30 MHz, own row | at most 50 %/V | 44.0 %/V | 65.0 %/V, ss_cold, missed | extracted, ripple bench |
+| Largest single-period departure after a 20 mV supply step, own row | at most 1% | 1.24% | 2.21%, ff_hot, missed | extracted, supply bench |
+| VBP after `en` falls from running, own row | at least -50 mV | -4.7 mV | -5.7 mV, ff_cold | extracted, supply bench |
+| f(31) at ss_cold, mean - 3 sigma, own row | at least 500 MHz | | 415.1 MHz, missed | extracted, spread_high bench, 12 samples |
+| f(0) at ff_hot, mean + 3 sigma, own row | at most 500 MHz | | 465.4 MHz | extracted, spread_low bench, 12 samples |
+| Calibrated frequency, distance from 500 MHz | at most 8% (stretch 5%) | 3.38% | 3.79%, ss_cold | model, model bench |
 | Done after the first reference edge | at most 2.5 us | 2.28 us | 2.28 us, every corner | model, model bench |
-| Model against transistors | at most 2% | 0.84% | 0.94%, ss_hot | model and extracted core and DAC, model bench |
+| Model against transistors | at most 2% | 1.14% | 1.52%, ss_hot | model and extracted core and DAC, model bench |
+| Model against transistors at the other temperature end, own row | at most 2% | 1.26% | 1.70%, ss_hot | model and extracted core and DAC, model bench |
 | Logic bench failures | 0 | 0 | | RTL in Icarus, logic bench |
 | Unknown outputs after reset | 0 | 0 | | RTL in Icarus, reset bench |
 | Setup slack at 170 MHz, slow and fast, 5% derate | at least 0 | | 0.60 ns, slow | routed logic, flow bench |
@@ -58,26 +69,36 @@ Every configuration ends SIGNOFF PASS, and `signoff/pending` is empty. The datas
 | Hold slack, slow and fast, 5% derate | at least 0 | | 0.15 ns, fast | routed logic, flow bench |
 | Detailed-route violations | 0 | | 0 | routed logic, flow bench |
 
-The code nearest 500 MHz at vtune 0.9 V is 14 at tt, 22 at ss_cold, 18 at ss_hot, 8 at ff_cold
-and 6 at ff_hot. The lowest unity gain of the replica loop is 31.8 MHz (ss_cold).
+The code nearest 500 MHz at vtune 0.9 V is 14 at tt, 24 at ss_cold, 19 at ss_hot, 8 at ff_cold
+and 6 at ff_hot.
 
-At the crossings (ends bench, extracted) f(0) is at most 386.4 MHz (ff, 1.62 V, 85 C) and f(31)
-at least 645.9 MHz (ss, 1.98 V, -40 C). Over the locked corners and the crossings, f(0) stays at
-least 11% under 463 MHz and f(31) at least 10% over 540 MHz, so the code range keeps 17% or more
-on each side of 500 MHz. The startup, top, tune and replica benches also ran once at the four
-crossings outside CI, and every row held there (`doc/design_notes.md`).
+At the crossings (ends bench, extracted) f(0) is at most 384.9 MHz (ff, 1.62 V, 85 C) and f(31) at least
+644.8 MHz (ss, 1.98 V, -40 C). The startup, top, tune and replica benches ran at the four crossings on the second
+cut, outside CI, and every row held there (`doc/design_notes.md`). They were not run again on
+this revision.
 
-Untrimmed, the frequency under mismatch at tt has a sigma of 7.3% at code 0, 8.6% at code 16
-and 8.8% at code 31 (steps bench, 12 samples, extracted). The code-range margins cover three
-sigma at tt, but not at the worst corners: f(31) at ss_cold is 19% above 500 MHz against 26%
-for three sigma, and f(0) at ff_hot is 2.7 sigma below it. `doc/design_notes.md` gives the yield
-risk that this leaves.
+Untrimmed, the frequency under mismatch at tt has a sigma of 5.4% at code 0, 6.9% at code 16
+and 7.3% at code 31 (steps bench, 12 samples, extracted). At ss_cold the mean of f(31) is
+588.9 MHz with a sigma of 9.8% (spread_high bench), so the code range covers only 1.5 sigma there,
+and one of the 12 samples stays under 500 MHz at code 31 (483 MHz). At ff_hot the mean of f(0) is
+414.4 MHz with a sigma of 4.1% (spread_low bench), 5.0 sigma below 500 MHz. A split of the samples
+by device group put most of the spread on the two replica load units; eight units cut it but
+stopped the extracted core at its fastest point (`doc/design_notes.md`, Third cut).
 
-`make soak TABLES_FROM=build/signoff/porvex`, on the tables of this revision's sign-off run,
-calibrated the model 1,000 times at each of the tt, ss_cold and ff_hot tables over temperature
-ramps between -40 and 85 C. No run failed, and the largest distance from 500 MHz was 5.27% (ff_hot
-table, 20 to 32 C). `doc/soak/summary.md` has the table and `doc/soak/histogram.png` the
-histogram.
+The period jitter of `clk_out` is an estimate from noise analyses, because ngspice has no periodic
+noise analysis and its devices make no noise in a transient. At tt, code 16, it is 19.1 ps rms
+(jitter bench, extracted core and DAC): 2.8 ps from the tail sinks' current noise over a half
+period, 18.8 ps from the noise at the pair's switching threshold over the ramp's slope, and 2.2 ps
+from the buffer's edge. The stretch target of 2 ps is missed by the threshold term, which weighs slow
+noise on the swing (from 1 MHz upward) up to 16 times, as a change of period. The method is in
+`doc/design_notes.md`, and the threshold term is not split by device yet.
+
+`make soak TABLES_FROM=build/signoff/porvex`, on the model tables of that CI run, calibrated the
+model 1,000 times at each of the tt, ss_cold and ff_hot tables over temperature ramps between -40
+and 85 C. No run failed, and the largest distance from 500 MHz was 5.20% (ff_hot table). With the
+temperature ends in each table, the ss_cold table above 75 C picks codes 17 and 18 (the ss_hot
+transistors calibrate to 18) and the ff_hot table below -30 C picks 7 and 8 (ff_cold calibrates to
+7). `doc/soak/summary.md` has the table and `doc/soak/histogram.png` the histogram.
 
 ![Whole circuit at tt](doc/porvex_demo.png)
 
@@ -100,11 +121,17 @@ clears bit 4 at 542 ns (the clock ran at 530 MHz over the window), then tries co
 | `make datasheet` | Draws the datasheet's curves into `doc/datasheet/` with `tools/datasheet_plots.py`, from the sign-off run that `make test` leaves and from `make demo`. |
 | `make soak` | Makes the model's tables at tt, ss_cold and ff_hot with the model bench (or takes them from a sign-off run, `TABLES_FROM=build/signoff/porvex`), then calibrates the model 1,000 times at each while the temperature ramps between -40 and 85 C, and writes the record, a summary and a histogram to `doc/soak/` (about 10 minutes, 2 with TABLES_FROM). |
 
-On a clean clone with 8 cores, `.ci/run` on this revision took 28 min 39 s and 188.6 CPU
-minutes (user plus sys of `make test`), both close to their bounds of 30 and 190. Its longest
-single runs were a top run (9.1 minutes) and a tune run (8.8 minutes) with every core busy. In an
-earlier sign-off run of the whole circuit's configuration with nothing beside it, the longest top
-and tune runs took 5.8 and 5.6 minutes. The log prints each bench's runs and minutes.
+On a clean clone with 8 cores and an empty HOME, `.ci/run` on fb34bde exited 0 after 53 min 23 s
+and 287.0 CPU minutes (user plus sys of `make test`). Its longest single runs were a top run
+(10.4 minutes) and a model run (9.9 minutes). The CPU budget of this work is counted in X, the time
+of the previous revision's startup bench at tt with one core. X was 35.3 s when timed at the start
+of this work, but the same run took 226 s later on the same machine with nothing else running, so
+the machine's speed fell about 6.4 times during the session, and the CI run above ran at the lower
+speed. Against X = 226 s, CI took 76 X and its longest run 2.8 X, over the 50 X target. Against the
+35.3 s first timed, it took 488 X. The log prints each bench's runs and minutes. In that run the
+other configurations started only after the whole circuit's had ended, because the Makefile
+waited for a spec line of PASS or FAIL and this one was OPEN. The Makefile now also starts them on
+OPEN, and CI was not run again after that change.
 
 `make` needs ngspice 45 with XSPICE and d_cosim, Verilator, Icarus Verilog 13, Magic, OpenROAD
 with OpenROAD-flow-scripts under `FLOW_HOME`, a C++ compiler and the SKY130A kit under
@@ -129,7 +156,7 @@ held by an OTA at the drop across R_sw, so dV follows the swing reference at eve
 
 | Block | Contents |
 |---|---|
-| porvex_dac | ibias mirror into 40 PMOS reference units, 31 base units and 31 steered units in binary groups, each unit its own instance, local NAND gates for the code and enable, iswing and ibuf outputs, start-up pull-down of the bias line |
+| porvex_dac | ibias mirror into 40 PMOS reference units, its reference side behind a 160 kHz gate filter that a slowly released switch shorts in standby, 31 base units and 31 steered units in binary groups, each unit its own instance, local NAND gates for the code and enable, iswing and ibuf outputs, start-up pull-down of the bias line |
 | porvex_core | pair, C_T, 8 load units per side, replica and OTA, swing reference (R_sw, V_ref and R_ref), enable and start state |
 | porvex_vtoi | nfet_01v8_lvt degenerated by a 124.6 kOhm res_high_po, sinking I_f from `swing`, switched under R_deg |
 | porvex_buf | NMOS pair with LVT diode loads, one output path, inverters, clock and prescaler drivers, and a duty-cycle correction loop that averages the clock and its complement and steers the pair's load current |
@@ -157,7 +184,15 @@ While `en` is low every block is switched off, VBP is held at vss, the clock is 
 the source srcp is held at vdd, so every start begins with the same half period. When `en` rises
 most of the compensation capacitance, which returns to a buffered copy of `en`, kicks VBP up,
 and the core starts on a clamped swing as soon as its tail current arrives. The OTA's 30 uA tail slews VBP down to its
-settled value in time at every corner.
+settled value in time at every corner. When `en` falls, the buffered copy of `en` falls over some
+tens of ns through a weak pull-down while VBP is held at vss, so the same capacitance cannot drive
+VBP below vss.
+
+The bias source's own capacitance to vdd puts supply ripple on the ibias pin. The DAC's reference
+mirror therefore takes its gate through about 560 kOhm and a 1.8 pF MIM to vss, a 160 kHz pole.
+The mirror's gate charge changes when its drain is released at `en` rise, which the filter alone
+would hold for microseconds, so a minimum LVT switch shorts the filter resistor in standby and
+lets go some tens of ns after `en` rises, its gate ramping down through a second RC.
 
 Departures from the plan, with their reasons, are kept in `doc/design_notes.md`. The main ones
 of this revision: the swing reference, the wider pair, 31 base units in the DAC (the largest
@@ -175,22 +210,28 @@ I = I_base + sum of code[b] I_bit[b], and dV = R_sw (I_swing + I_f) with
 I_f = (v_knee / R_deg) ln(1 + exp((vtune - V_gs) / v_knee))
 
 The first term is the timing ramp over the tail current, the second the switching time, and the
-third the pair's regeneration, which slows as the swing shrinks against its overdrive. I and dV
-follow the supply and temperature through slopes measured at each corner. The model holds
-clk_out low while `en` is low and divides it by four for div_clk while div_en is high.
+third the pair's regeneration, which slows as the swing shrinks against its overdrive. Each
+corner's table holds this equation fitted at the corner's own point and again for the same process
+at the other end of the temperature range (-40 or 85 C). The model evaluates the period of each
+fit and blends the two linearly in temperature, because the fitted terms trade off against each
+other between the two fits. Away from the corner's supply, I and dV come from DC runs at the
+other supply end, and the period terms stay the own point's. The model holds clk_out low while
+`en` is low and divides it by four for div_clk while div_en is high.
 
 The model bench (`model/characterise.py`) writes one table a corner, which the model reads at
 run time, so the model itself holds no simulated number.
 
 | Run | Circuit | Gives |
 |---|---|---|
-| DC | DAC, core and V-to-I with `en` high | I_base and each bit's weight (code 0, each bit alone, code 31), I_f and dV at vtune 0.5, 0.9 and 1.3 V, the slopes of I and dV over 10 K and 50 mV |
-| first transient | DAC, V-to-I, core and buffer with the clock load, 40 ps step | clk_out at codes 0 and 31 and vtune 0.5, 0.9 and 1.3 V for a least-squares fit, and at code 8, 0.7 V, which the fit does not use |
+| DC | DAC, core and V-to-I with `en` high, at the own point and at the temperature and supply ends | I_base and each bit's weight (code 0, each bit alone, code 31; at the ends code 16 scales every weight), I_f and dV at vtune 0.5, 0.9 and 1.3 V |
+| first transient | DAC, V-to-I, core and buffer with the clock load, 40 ps step | clk_out at code 0 (vtune 0.5, 0.9 and 1.0 V) and code 31 (0.5, 0.9 and 1.3 V) for a least-squares fit, and at code 8, 0.7 V, which the fit does not use |
 | Icarus | porvex_cal on the model at vtune 0.9 V | calibrated code, `cal_error_pct`, `done_us` |
-| second transient | as the first | clk_out at the calibrated code and 0.9 V |
+| second transient | as the first, at the own point and at the temperature end | clk_out at the calibrated code and 0.9 V, and five fit points of the temperature end with the calibrated code beside them |
 
 `model_error_pct` is the larger of the two distances between model and transistors at the points
-that the fit does not use. `fit_error_pct` is the largest period residual at the six fit points,
+that the fit does not use at the own point, and `model_far_error_pct` the distance at the
+calibrated code and 0.9 V at the other temperature end, which the own row model_temperature holds
+at 2%. `fit_error_pct` is the largest period residual at the six fit points,
 printed so that the model's reach at the ends of the ranges stays on record (at most 1.05%, at
 ff_hot, on this revision), and `dac_sum_error_pct` compares the sum of the bits' weights with
 the current at code 31.
@@ -235,8 +276,8 @@ simulates both blocks extracted.
 
 | Block | Area | Drawn as |
 |---|---|---|
-| porvex_core | 6978 um2 | rows of C_T halves, tail sinks, pair, clamps, loads and resistors; the pair interdigitated N P N P N P, P N P N P N about one axis with a dummy at each end; each side's load, clamp and tail units in mirrored columns; the two C_T halves mirrored; the replica split beside both ends of the core columns; the OTA on the left, the swing reference and enable on the right |
-| porvex_dac | 5977 um2 | one array of 15 x 8 unit slots in a ring of dummy units, each group point-symmetric about the centre (the single bit-0 unit and the odd base unit in the two centre slots), each steering switch sharing diffusion with its unit, the code gates, enable and input mirror along the bottom edge |
+| porvex_core | 7408 um2 | rows of C_T halves, tail sinks, pair, clamps, loads and resistors; the pair interdigitated N P N P N P, P N P N P N about one axis with a dummy at each end; each side's load, clamp and tail units in mirrored columns; the two C_T halves mirrored; the replica split beside both ends of the core columns; the OTA on the left, the swing reference and enable on the right |
+| porvex_dac | 11147 um2 | one array of 15 x 8 unit slots in a ring of dummy units, each group point-symmetric about the centre (the single bit-0 unit and the odd base unit in the two centre slots), each steering switch sharing diffusion with its unit, the code gates, enable and input mirror along the bottom edge, and right of the array the gate filter's MIM and resistor, the bypass switch beside the resistor, and the bypass delay's resistor and MIM |
 
 ![Core layout](doc/porvex_core_layout.png)
 
@@ -255,21 +296,27 @@ behind a pi of 10 fF, 90 Ohm and 10 fF.
 
 | Bench | Circuit | Figures |
 |---|---|---|
-| top | whole circuit, logic in d_cosim, 0.56 us from `en` low through the first decision | `decision_margin_pct`, `f_window_mhz`, `bit4_kept`, `decision_taken`, `prescaler_rises` |
+| top | whole circuit, logic in d_cosim, 0.55 us from `en` low through the first decision | `decision_margin_pct`, `f_window_mhz`, `bit4_kept`, `decision_taken`, `prescaler_rises` |
 | startup | whole circuit, codes 0 and 31 each from standby, 130 ns after `en` | `t90_ns`, `swing_mv` |
-| tune | whole circuit, codes 0 and 31, the code nearest 500 MHz at vtune 0.9 V, then vtune 0.5 and 1.3 V there, prescaler stopped as after calibration | `above_pct`, `below_pct`, `duty_pct`, `f_code0_mhz`, `f_code31_mhz` |
+| tune | whole circuit, codes 0 and 31, the code nearest 500 MHz at vtune 0.9 V, then vtune 0.5 and 1.3 V there, prescaler stopped as after calibration | `above_pct`, `below_pct`, `duty_pct`, `duty_min_pct`, `duty_max_pct`, `f_code0_mhz`, `f_code31_mhz` |
 | steps | DAC, V-to-I and core, loaded by the buffer, all 32 codes in one transient (30 ns a code), 12 mismatch samples at tt | `min_step_pct`, `max_step_pct`, `duty_pct` at the code nearest 500 MHz, `f_code0_mhz`, `f_code16_mhz`, `f_code31_mhz` |
 | power | whole circuit, code nearest 500 MHz, vtune interpolated to 500 MHz, prescaler running | `power_mw` |
 | replica | DAC, core with the replica loop probed at VBP, V-to-I, buffer; ac at codes 0 and 31 and vtune 0.5, 0.9 and 1.3 V | `pm_deg`, `ugf_min_mhz` |
 | ends | whole circuit, codes 0 and 31 at vtune 0.9 V, in the crossings configuration | `f_code0_mhz`, `f_code31_mhz` |
-| model | command `model/characterise.py`: DAC, V-to-I, core and buffer, a DC run and two transients, the fit, then the calibration logic on the model in Icarus | `cal_error_pct`, `done_us`, `model_error_pct`, `cal_code`, `f_cal_mhz`, `fit_error_pct`, `dac_sum_error_pct` |
+| model | command `model/characterise.py`: DAC, V-to-I, core and buffer, a DC run and two transients at the corner and at the other temperature end, the fits, then the calibration logic on the model in Icarus | `cal_error_pct`, `done_us`, `model_error_pct`, `model_far_error_pct`, `cal_code`, `f_cal_mhz`, `fit_error_pct`, `dac_sum_error_pct` |
 | logic | command `bench/logic.sh`: `bench/logic_tb.sv` around porvex_cal and the model in Icarus, no corners | `failures`, `done_us` |
 | reset | command `bench/reset.sh`: `bench/reset_tb.sv` in Icarus, no corners | `unknown_outputs` |
 | flow | command `flow/run.sh`: porvex_cal through the stock OpenROAD flow on sky130hd, no corners | `setup_slack_ns`, `hold_slack_ns`, `fast_setup_slack_ns`, `route_violations`, `area_um2`, `core_area_um2` |
+| ripple | DAC, core, V-to-I and buffer running at code 16, ac of 1 V on vdd with the bias source's 1 pF in place | `tail_1mhz_pct_per_v`, `tail_10mhz_pct_per_v`, `tail_30mhz_pct_per_v`, the tail current's change per volt of supply |
+| supply | the same blocks at code 16 from standby, a 20 mV step on vdd 110 ns after `en`, then `en` falling 35 ns later | `step_excursion_pct`, the largest departure of a single period after the step from the mean over the 20 ns before it, and `vbp_after_fall_mv` |
+| spread_high, spread_low | the same blocks at code 31 (ss_cold) or code 0 (ff_hot), vtune 0.9 V, 12 mismatch samples | `f_mhz` |
+| duty_loop | command `bench/duty_loop.py`: DAC, core and V-to-I with a copy of the buffer whose duty loop is broken at the filter inputs, eight tones injected in a transient at the code nearest 500 MHz | `pm_deg`, `ugf_mhz`, `f_clock_mhz` |
+| jitter | DAC, core, V-to-I and buffer at code 16, a transient for the period and slopes, then three noise analyses with the cycle held at the ramp, the switching threshold and the buffer's crossing (tt in CI) | `jitter_ps` and its parts, `resistor_noise_ratio` |
 
 The tune, power and ends benches apply several settings in one transient through pwl sources:
-the first is timed 70 ns after `en`, when VBP has settled, and each later one 30 ns after its
-change, eight periods in a 40 ns window each.
+the first is timed 70 ns after `en`, when VBP has settled, and each later one 40 ns after its
+change (16 ns where only one code or the fine tune moves), four periods in a 22 ns window each,
+with the lowest and highest duty of a single period beside the mean.
 
 The project's own rows hold the code range at 8% on each side of 500 MHz: f(0) at most 463 MHz
 and f(31) at least 540 MHz at vtune 0.9 V. They stand in the configuration of the locked corners
@@ -309,6 +356,7 @@ T = (Tv Ti - 1)/(Tv + Ti + 2), so the loading on both sides of the break is kept
 | `tests/faults/ct_half_open.patch`: the layout script draws no wires to one C_T half | lvs of porvex_core |
 | `tests/faults/dac_msb_swapped.patch`: the DAC's MSB steering switches driven the wrong way round, in its schematic and layout script | cal_error at ss_cold (14.7%). At ss_hot the search stops 7.8% low, inside the limit, because C_T was recentred and the code nearest 500 MHz there is 18, so the fault is caught at one of the two slow corners |
 | `tests/faults/nine_period_window.patch`: a counting window of nine reference periods in porvex_cal | logic_bench |
+| `tests/faults/bias_filter_bypassed.patch`: the DAC's reference mirror takes its gate from the ibias pin, past the filter, in its schematic and layout script | supply_ripple_10mhz (243 to 271 %/V at the five corners, 255 at tt against 28.8). Because that row already misses at ss_cold, sign-off cannot count the fault as caught, and it stands in `signoff/pending` |
 
 ## Files
 

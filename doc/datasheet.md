@@ -51,25 +51,35 @@ blocks.
 
 | Parameter | Limit | Typical (tt) | Worst, with corner | Source | Bench |
 |---|---|---|---|---|---|
-| Calibrated frequency, distance from 500 MHz, vtune 0.9 V | at most 8% (stretch 5%) | 3.53% | 3.63%, ff_hot | model | model |
+| Calibrated frequency, distance from 500 MHz, vtune 0.9 V | at most 8% (stretch 5%) | 3.38% | 3.79%, ss_cold | model | model |
 | Done after the first reference edge | at most 2.5 us | 2.28 us | 2.28 us, every corner | model | model |
-| Model against transistors, same code and fine tune | at most 2% | 0.84% | 0.94%, ss_hot | model and extracted layout | model |
-| Start-up to 90% of swing, codes 0 and 31 | at most 50 ns | 36.5 ns | 36.5 ns, tt | extracted layout | startup |
-| Start-up, drawn core alone extracted | at most 50 ns | 34.2 ns | 34.2 ns, tt | extracted layout | startup of `signoff/porvex_core.toml` |
-| Start-up, drawn DAC alone extracted | at most 50 ns | | 32.9 ns, ss_hot | extracted layout | startup of `signoff/porvex_dac.toml` |
-| Fine tune above f at 0.9 V, code nearest 500 MHz | at least 12% | 28.3% | 22.3%, ss_cold | extracted layout | tune |
+| Model against transistors, same code and fine tune | at most 2% | 1.14% | 1.52%, ss_hot | model and extracted layout | model |
+| Model against transistors at the other temperature end (own row) | at most 2% | 1.26% | 1.70%, ss_hot | model and extracted layout | model |
+| Start-up to 90% of swing, codes 0 and 31 | at most 50 ns | 37.3 ns | 37.3 ns, tt | extracted layout | startup |
+| Start-up, drawn core alone extracted | at most 50 ns | 34.1 ns | 34.1 ns, tt | extracted layout | startup of `signoff/porvex_core.toml` |
+| Start-up, drawn DAC alone extracted | at most 50 ns | 25.6 ns | 33.8 ns, ss_hot | extracted layout | startup of `signoff/porvex_dac.toml` |
+| Fine tune above f at 0.9 V, code nearest 500 MHz | at least 12% | 27.7% | 22.7%, ss_cold | extracted layout | tune |
 | Fine tune below f at 0.9 V, code nearest 500 MHz | at least 12% | 20.3% | 19.4%, ff_hot | extracted layout | tune |
 | Duty cycle, code nearest 500 MHz | 45 to 55% | 50.0% | 50.5%, ss_hot | extracted layout | tune |
-| Duty cycle under mismatch, mean ± 3 sigma | 45 to 55% | 47.7 to 52.6% | tt only | extracted layout | steps, 12 samples |
-| Smallest code step, untrimmed | at least 1% | 1.54% | tt only | extracted layout | steps, 12 samples |
-| Largest code step, untrimmed | at most 4% | 3.57% | tt only | extracted layout | steps, 12 samples |
-| Supply power at 500 MHz | at most 3 mW (stretch 1.5 mW) | 1.43 mW | tt only | extracted layout | power |
-| Clamp replica loop phase margin | at least 45 deg | 59.0 deg | 58.2 deg, ff_cold | extracted layout | replica |
-| First search decision, margin | at least 0% | 8.6% | 8.1%, ss_hot | extracted layout, logic in d_cosim | top |
-| f at code 0, vtune 0.9 V (own row) | at most 463 MHz | 338.5 MHz | 411.8 MHz, ff_hot | extracted layout | tune |
-| f at code 31, vtune 0.9 V (own row) | at least 540 MHz | 724.4 MHz | 597.0 MHz, ss_cold | extracted layout | tune |
-| f at code 0, crossings (own row) | at most 463 MHz | | 386.4 MHz, ff, 1.62 V, 85 C | extracted layout | ends of `signoff/porvex_crossings.toml` |
-| f at code 31, crossings (own row) | at least 540 MHz | | 645.9 MHz, ss, 1.98 V, -40 C | extracted layout | ends of `signoff/porvex_crossings.toml` |
+| Single-period duty, code nearest 500 MHz (own rows) | 45 to 55% | 49.91 to 50.09% | 49.85%, ff_hot, and 50.55%, ss_hot | extracted layout | tune |
+| Duty cycle under mismatch, mean ± 3 sigma | 45 to 55% | 47.8 to 52.5% | tt only | extracted layout | steps, 12 samples |
+| Duty-correction loop phase margin (own row) | at least 45 deg | 84.6 deg | 66.5 deg, ss_cold | extracted core and DAC | duty_loop |
+| Smallest code step, untrimmed | at least 1% | 1.62% | tt only | extracted layout | steps, 12 samples |
+| Largest code step, untrimmed | at most 4% | 3.80% | tt only | extracted layout | steps, 12 samples |
+| Supply power at 500 MHz | at most 3 mW (stretch 1.5 mW) | 1.42 mW | tt only | extracted layout | power |
+| Clamp replica loop phase margin | at least 45 deg | 59.3 deg | 58.7 deg, ff_cold | extracted layout | replica |
+| First search decision, margin | at least 0% | 8.3% | 8.3%, tt | extracted layout, logic in d_cosim | top |
+| f at code 0, vtune 0.9 V (own row) | at most 463 MHz | 337.4 MHz | 412.0 MHz, ff_hot | extracted layout | tune |
+| f at code 31, vtune 0.9 V (own row) | at least 540 MHz | 721.9 MHz | 575.3 MHz, ss_cold | extracted layout | tune |
+| f at code 0, crossings (own row) | at most 463 MHz | | 384.9 MHz, ff, 1.62 V, 85 C | extracted layout | ends of `signoff/porvex_crossings.toml` |
+| f at code 31, crossings (own row) | at least 540 MHz | | 644.8 MHz, ss, 1.98 V, -40 C | extracted layout | ends of `signoff/porvex_crossings.toml` |
+| f at code 31, ss_cold, mean - 3 sigma (own row) | at least 500 MHz | | 415.1 MHz, missed | extracted layout | spread_high, 12 samples |
+| f at code 0, ff_hot, mean + 3 sigma (own row) | at most 500 MHz | | 465.4 MHz | extracted layout | spread_low, 12 samples |
+| Tail current against supply ripple, 10 MHz, code 16 (own row) | at most 50 %/V | 28.8 %/V | 54.8 %/V, ss_cold, missed | extracted layout | ripple |
+| Tail current against supply ripple, 30 MHz, code 16 (own row) | at most 50 %/V | 44.0 %/V | 65.0 %/V, ss_cold, missed | extracted layout | ripple |
+| Largest single-period departure after a 20 mV supply step, code 16 (own row) | at most 1% | 1.24% | 2.21%, ff_hot, missed | extracted layout | supply |
+| VBP after `en` falls from running (own row) | at least -50 mV | -4.7 mV | -5.7 mV, ff_cold | extracted layout | supply |
+| Period jitter, rms, code 16, estimate from noise analyses (stretch own row) | 2 ps | 19.1 ps | tt only | extracted core and DAC, estimate | jitter |
 | Logic bench failures | 0 | 0 | | RTL, Icarus | logic |
 | Unknown outputs after reset | 0 | 0 | | RTL, Icarus | reset |
 | Setup slack at 170 MHz, 5% derate | at least 0 | | 0.60 ns, slow corner | routed logic, OpenROAD | flow |
@@ -77,33 +87,42 @@ blocks.
 | Hold slack, 5% derate | at least 0 | | 0.15 ns, fast corner | routed logic, OpenROAD | flow |
 | Detailed-route violations | 0 | | 0 | routed logic, OpenROAD | flow |
 
-The code nearest 500 MHz at vtune 0.9 V is 14 at tt, 22 at ss_cold, 18 at ss_hot, 8 at ff_cold
-and 6 at ff_hot (tune bench). The search on the model ends on code 12 at tt, 22 at ss_cold, 17
-at ss_hot, 7 at ff_cold and 5 at ff_hot (model bench), because a trial keeps its bit only while
-the count stays under 40, so it settles on a code below 500 MHz.
+The code nearest 500 MHz at vtune 0.9 V is 14 at tt, 24 at ss_cold, 19 at ss_hot, 8 at ff_cold
+and 6 at ff_hot (tune bench). The search on the model ends on code 12 at tt, 22 at ss_cold, 18 at ss_hot, 7 at ff_cold and 5 at ff_hot (model bench),
+because a trial keeps its bit only while the count stays under 40, so it settles on a code below
+500 MHz.
 
-Untrimmed, the frequency under mismatch at tt has a sigma of 7.3% at code 0, 8.6% at code 16 and
-8.8% at code 31 (steps bench, 12 samples). The fine tune covers at least 19% each way at every
-corner, so the loop keeps its range after calibration.
+Untrimmed, the frequency under mismatch at tt has a sigma of 5.4% at code 0, 6.9% at code 16 and
+7.3% at code 31 (steps bench, 12 samples). At ss_cold, f(31) has a mean of 588.9 MHz and a sigma of
+9.8%, so the code range covers 1.5 sigma there, and at ff_hot f(0) has a mean of 414.4 MHz and a
+sigma of 4.1%, 5.0 sigma below 500 MHz (spread benches, 12 samples). The fine tune covers at least
+19% each way at every corner, so the loop keeps its range after calibration.
+
+The supply rejection is set by a 160 kHz filter on the DAC's mirror gate. The tail current moves
+28.8 %/V of supply ripple at 10 MHz and 44.0 %/V at 30 MHz at tt, and 54.8 and 65.0 %/V at
+ss_cold, where MREF's drain and the PMOS bias line follow vdd (ripple bench). A 20 mV supply step
+moves single periods by up to 1.24% at tt and 2.21% at ff_hot, most of it a lasting shift
+(supply bench).
 
 ## Calibration over temperature
 
-`make soak TABLES_FROM=build/signoff/porvex`, run on the sign-off run of `make test` on this
-revision, calibrates the model 1,000 times at each of the tt, ss_cold and ff_hot tables while
-the temperature ramps between -40 and 85 C, about 80 runs a ramp, with a fixed seed for the
-enable times. The tables are those of the model bench at those corners, and the supply and
-temperature enter through the tail-current and swing slopes measured there.
+`make soak TABLES_FROM=build/signoff/porvex`, run on the model tables of the clean-clone CI run of
+fb34bde, calibrates the model 1,000 times at each of the tt, ss_cold and ff_hot tables while the
+temperature ramps between -40 and 85 C, about 80 runs a ramp, with a fixed seed for the enable
+times. Each table carries its process fitted at its own corner and at the other end of the
+temperature range, and the model blends the two periods, so the codes it picks away from a
+table's own temperature follow the transistors there.
 
-| Table | Runs | Failed | Mean error | Largest error | Done, latest | Codes |
-|---|---|---|---|---|---|---|
-| tt | 1000 | 0 | 2.45% | 4.31% | 2.28 us | 12 to 13 |
-| ss_cold | 1000 | 0 | 2.23% | 4.54% | 2.28 us | 20 to 22 |
-| ff_hot | 1000 | 0 | 2.69% | 5.27% | 2.28 us | 4 to 6 |
+| Table | Runs | Failed | Mean error | Largest error | Done, latest | Codes | Codes below -30 C | Codes above 75 C |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1000 | 0 | 2.44% | 4.87% | 2.28 us | 11 to 15 | 13 to 15 | 11 to 12 |
+| ss_cold | 1000 | 0 | 2.27% | 4.52% | 2.28 us | 17 to 23 | 22 to 23 | 17 to 18 |
+| ff_hot | 1000 | 0 | 2.67% | 5.20% | 2.28 us | 5 to 8 | 7 to 8 | 5 to 6 |
 
-No run failed the 8% and 2.5 us limits. At the ff_hot table 10 of the 1,000 runs end above the
-5% stretch limit, all of them on code 4 between 19 and 32 C, about 60 K below the table's own
-temperature, where the model extrapolates from its slopes. The record of every run is in
-`doc/soak/`, with the summary that `tools/soak_report.py` writes.
+No run failed the 8% and 2.5 us limits. The ss_cold table above 75 C picks codes 17 and 18, where
+the model bench calibrates the ss_hot transistors to 18, and the ff_hot table below -30 C picks 7
+and 8, where ff_cold calibrates to 7. The record of every run is in `doc/soak/`, with the summary
+that `tools/soak_report.py` writes.
 
 ![Soak histogram](soak/histogram.png)
 
@@ -111,8 +130,8 @@ temperature, where the model extrapolates from its slopes. The record of every r
 
 | Block | Area | Source |
 |---|---|---|
-| porvex_core | 6978 um2 | drawn layout, `signoff run signoff/porvex_core.toml` |
-| porvex_dac | 5977 um2 | drawn layout, `signoff run signoff/porvex_dac.toml` |
+| porvex_core | 7408 um2 | drawn layout, `signoff run signoff/porvex_core.toml` |
+| porvex_dac | 11147 um2, of which about 5200 um2 is the strip right of the array that holds the gate filter and its bypass | drawn layout, `signoff run signoff/porvex_dac.toml` |
 | porvex_cal | 1599 um2 of cells in a 3799 um2 core at 35% utilisation | OpenROAD flow on sky130hd, flow bench |
 
 The V-to-I converter, buffer and prescaler are not drawn yet.

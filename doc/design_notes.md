@@ -2,7 +2,155 @@
 
 Each entry is a failure met while building the design, with its cause and the fix. Figures
 come from scratch block benches on the schematic unless a bench of the project is named. The
-second cut's entries come first.
+third cut's entries come first, then the second cut's.
+
+## Third cut
+
+- **The bias pin carried supply ripple into every DAC unit.** The bias source's 1 pF to vdd drives
+  the ibias node, whose only load is MIN's 1/gm, so the tail current moved 257 %/V of supply at
+  10 MHz and 325 %/V at 30 MHz (the ac part of the supply bench before the change, tt, code 16,
+  extracted DAC and core), and a 20 mV supply step moved the clock by 4.5% for about 20 ns. MREF now takes its
+  gate through R_filter (about 560 kOhm) and a 1.8 pF MIM to vss, a 160 kHz pole. No DC current
+  flows in R_filter.
+- **A plain gate filter held MREF's start-up kick for microseconds.** MREF's gate charge changes when
+  XMRS releases its drain at en rise, about 5 fC. Behind a 1 pF filter that was 4.5 mV on the
+  gate, and the clock at code 16 started 11% fast and was still 2% fast 250 ns after en (scratch
+  transient, tt, extracted). XMBYP, a minimum LVT switch, now shorts R_filter while enb is high and
+  for some tens of ns after en rises, its gate ramping down through a second 560 kOhm and a 0.8 pF
+  MIM. A first switch of W=4 coupled 1.9 mV into the filter through its overlap while its gate kept
+  ramping, which the minimum switch cuts to about 0.2 mV. The clock at code 16 now stays within
+  about 0.3% from 70 ns to 400 ns after en at tt (schematic) and settles by 85 ns at ss_cold and
+  ff_hot.
+- **Other paths keep the ripple rows short at ss_cold.** With the filter, the extracted DAC and core
+  give 29 and 44 %/V at tt, but 55 and 65 %/V at ss_cold. There the PMOS reference line vbp sits at
+  0.21 V, so MREF's drain follows vdd at 0.9 V/V, and at 10 MHz vbp lags vdd behind its wiring
+  capacitance. A diagnostic capacitor from vbp to vdd (scratch ac runs at ss_cold, extracted) gave
+  44.6 and 52.5 %/V with 1 pF and 30.8 and 47.2 %/V with 3 pF, but 3 pF on the bias line would
+  take about 65 ns of the 65 uA start-up boost to pull down, against a start-up limit of 50 ns, so
+  it was not adopted. The 10 and 30 MHz rows stay on the pending list at ss_cold.
+- **The frequency moves about 0.8% for a 20 mV step at tt even after the filter.** The tail current
+  still moves about 26 %/V at 1 MHz at tt and 55 %/V at ss_cold (MREF's drain, the DAC units' output
+  conductance and the bias source's 1 MOhm), so a supply step leaves a lasting shift near the 1%
+  row before any transient. The step row is on the pending list.
+- **en_buf drove VBP below vss when en fell.** XCOMPSUPPLY returns to en_buf, and its fast fall
+  took VBP to -211 mV (supply bench, tt, schematic) before XOFFVBP could hold it. XENBUFN is now
+  W=0.42 L=8, so en_buf falls over some tens of ns while XOFFVBP holds VBP, and VBP stays above
+  -6 mV at every corner (supply bench, extracted). The rise, which kicks VBP at start, is unchanged.
+- **The untrimmed spread came from the two replica load units.** A split of 6 mismatch samples at
+  ss_cold, code 31 (schematic, scratch configurations in which every other device group took a
+  huge `mult`) gave a frequency sigma of 7.5% from the replica loads alone, against 1.9% from the
+  16 core load units, 4.0% from the OTA, 2.7% from the tail sinks and pair, 1.6% from the swing
+  reference, 1.0% from the DAC and 0.9% from the clamps, 9.1% together. The OTA turns any replica
+  error into a VBP shift, and the core loads follow VBP with a gain near 2, so the replica's own
+  threshold error reaches the swing almost whole. Over 12 samples at ss_cold (schematic) four
+  replica units gave 8.5% (one sample's clock stopped when the OTA was widened as well), and
+  eight units with the OTA widened gave 3.7%.
+- **Eight replica units were not kept.** With eight units (the replica carrying a whole side's
+  2I) the spread_high bench at ss_cold gave a mean of 569 MHz and a sigma of 7.1% (12 samples,
+  extracted), so mean minus three sigma was 448 MHz against the 500 MHz row, and widening the
+  OTA's mirrors and pair as well gave 6.7% and 458 MHz. But on the extracted core the clock stopped
+  at ff_hot, code 31, vtune 0.5 V (outp and outn both settled at 1.868 V, model bench and a scratch
+  transient), where the schematic still swung 0.2 V, so the model could not be fitted there. The
+  core as kept, with two units, swings only 45 mV at that point (scratch transient, extracted),
+  so the fastest corner is already near the edge. The replica is back at two units, and the
+  spread_high row stands on the pending list at 415 MHz (mean 588.9 MHz, sigma 9.8%, 12 samples,
+  extracted, CI run of fb34bde). Closing it needs the replica error cut without slowing the core at
+  its fastest point, then C_T recentred.
+- **A wide OTA slowed start-up.** With the OTA mirrors and pair twice as wide, the OTA slewed VBP
+  from its kick so slowly that t90 at ss_cold, code 31, grew from 34 to 51 ns (startup bench,
+  extracted, eight replica units), and 48 ns with a 45 uA OTA tail. The OTA was kept as it was.
+- **The first bypass switch kept pulling the filter after it opened.** Its gate line ran beside the
+  gate_filter track for about 30 um, and as the gate kept ramping down the filter fell 1.4 mV below
+  the ibias node, so the clock at tt sagged from 522.5 to 515 MHz between 100 and 650 ns after en
+  (scratch transient, extracted). The switch now sits beside R_filter, so the two tracks never run
+  together, and the same run moved 0.13% over that time.
+- **Period jitter, an estimate.** ngspice has no periodic noise analysis and its devices make no
+  noise in a transient, so the jitter bench estimates the rms period jitter from noise analyses
+  taken with the cycle held at chosen points. A 95 ns transient at code 16 gives the period T, the
+  slope S_r of srcn just before outp rises through outn, and the slope S_c of the buffer's comp node
+  through mid-supply. With en held high, three noise analyses (100 points a decade, 1 MHz to
+  10 GHz) then hold the cycle through noiseless 1 Ohm holds at internal nodes.
+  - Ramp: srcn is held 0.2 V below vdd (its pair device off) and srcp at its own level. With S_i
+    the noise current of the srcn sink and I = 4 itail,
+    sigma_ramp^2 = integral of S_i [sin(pi f T) / (pi f)]^2 df / I^2.
+  - Threshold: srcp is freed. With S_v the noise of v(outp) - v(srcp),
+    sigma_th^2 = integral of S_v 16 cos^4(pi f T / 2) df / S_r^2. A half period ends at threshold
+    error n_k and starts from n_(k-1), so a period carries n_k + 2 n_(k+1) + n_(k+2).
+  - Buffer: outp and outn are held at their crossing level, and
+    sigma_buf^2 = 2 integral of S_comp df / S_c^2, for the two rises of clk.
+
+  jitter_ps is the root sum of squares. Noise below 1 MHz counts as wander. A lone res_high_po fed
+  1 uA checks that the kit's resistors make noise: its density over 4kTR must be at least 0.5
+  (it reads 1.0). The off-side pair device's own noise during regeneration is left out. At tt the
+  estimate is 19.1 ps (ramp 2.8, threshold 18.8, buffer 2.2 ps), far over the 2 ps target, and the
+  threshold term is not split by band or device yet.
+- **The duty loop's margin is 65 deg or more.** The hand estimate of 30 deg at ff_hot assumed two
+  equal poles behind a gain of 15. Measured by tone injection at the filter inputs in a transient,
+  the loop gain is 1.5 to 2.6 at 12.5 MHz and crosses one at 19 to 31 MHz with 65 to 97 deg
+  (duty_loop bench, every corner, extracted core and DAC of the second cut), so the buffer needed no
+  change. The buffer's comment that gave a gain near 15 is corrected.
+- **The duty loop's first margins read 0 deg.** The positive-feedback test looked at the real part
+  of the loop gain at the lowest tone, where its phase is already -77 deg. The margin now takes the
+  phase at the crossing within (-360, 0] deg.
+- **Weak tones gave scattered loop gains at ff_cold.** With 2 mV tones the duty moved by about 3 ps
+  of edge, close to the transient's own timing noise. With 40 mV tones the duty still moves by only
+  about 1%, and the gains fall smoothly with frequency.
+- **The jitter bench's noise runs first saw a disabled circuit.** Replacing the enable pwl after the
+  transient did not reach the later operating points, so every noise analysis ran with en low.
+  `alter ven dc` holds en high for them. A save list also limits the noise analyses, so the deck
+  runs `delete all` after its transient measurements.
+- **A code jump settles slowly.** Code 31 timed 16 ns after a jump from code 0 read 1.1% high, and
+  within 0.03% after 54 ns (tt). Steps of one code and vtune changes came within 0.25% in 16 ns. The
+  frequency script waits 40 ns by default, and only the code search's bracket runs and the
+  fine-tune ends wait 16 ns.
+- **The mean duty fell outside its single periods.** It was taken from edges searched from the
+  window start and sat 0.1 point below the lowest single period (ff_hot). It is now taken from the
+  same edges as the single periods.
+- **Layouts rebuilt under a comparison.** Short and long tune runs taken across a layout rebuild
+  differed by 13% in f(0) at ff_hot. On one frozen copy of the layout the difference was 0.11%, so
+  step and window comparisons are made on a frozen netlist.
+- **The run-time table counted queued runs.** Sign-off writes a deck before a core is free for it,
+  so a run's time from its deck included its wait (30.6 against 17.7 real minutes on a four-corner
+  run). `tools/bench_times.py` now starts a run at its log.
+- **Most of the model's drift over temperature was in the period terms.** At ss, the -40 C terms
+  with the 85 C tail current and swing read 7 to 10.5% slow against transistors at 85 C. Each table
+  now carries its process fitted at the other temperature end, and the model blends the periods of
+  the two fits linearly in temperature.
+- **The fitted terms trade off, so periods are blended, not terms.** With codes 0 and 31 only,
+  k_pair and q_regen both scale with 1/sqrt(I) at a held swing, and fits at -40 and 85 C split them
+  differently (k_pair 0.019 at ss, -40 C against 0.051 at 85 C). Blending the evaluated periods
+  keeps every temperature between its two ends.
+- **A clamp on the ramp read 17% slow.** At ss, 85 C, code 31, vtune 0.5 V the fit put
+  k_pair sqrt(I) above dV, and the clamp at zero gave 645 MHz against 780 MHz, while the unclamped
+  fit's residual was 0.9%. The model now uses the fitted equation as it stands and stops only on a
+  period that is not positive.
+- **Code 0 at 1.3 V fell below what the frequency script can time.** With the filtered DAC, ss at
+  -40 C ran at 212 MHz there, under the 227 MHz that the script's window needs. The fit uses code 0
+  at 1.0 V instead (248 MHz).
+- **Linear blending leaves up to 1.4% mid-range.** At ss, 22.5 C, vtune 0.9 V, blending the -40 C and
+  85 C fits landed within 0.32% at codes 0, 8 and 16, 0.78% at code 24 and 1.41% at code 31. The
+  frequency rises faster near -40 C than near 85 C.
+- **Supply ends carry I and dV only.** At ss, -40 C, 1.98 V, keeping the own point's period terms
+  read 3.9 to 4.5% slow at vtune 0.9 V and up to 7.7% at 0.5 V. A fitted supply end would cost about
+  0.6 of a tt run more, which the CPU budget cannot take.
+- **End fits on four points were ill-conditioned.** Codes 0 and 31 at 0.5 and 1.3 V fit exactly but
+  missed other settings by up to 1.65% (ss, 85 C). The ends keep five points.
+- **CI's CPU time is over its budget.** X, the previous revision's startup bench at tt on one core
+  (user plus sys), was 35.3 s when timed at the start of this work (3e1dfd7, idle machine). The same
+  run took 226 s at the end of the session on a checkout of 3e1dfd7 with nothing else running, and
+  226 to 260 s under load, so the machine's speed fell about 6.4 times. A clean clone's `.ci/run` on
+  fb34bde took 287.0 CPU minutes and 53 min 23 s on 8 cores at the lower speed: 76 X against
+  X = 226 s, and 488 X against the 35.3 s first timed, where the target is 50 X. The largest parts
+  are the steps bench (70 minutes over its 12 samples), the model bench (37 minutes, and as much
+  again in its planted fault), the top bench (43 minutes) and the tune bench (21 minutes). The
+  shortenings that were made (four periods a window, a 40 ps step, 5 ns to en, a shorter top run,
+  20 ac points a decade) saved about 16 X, each checked once against the long run: top margin
+  7.57 to 7.49%, tune above 28.26 to 28.20% and f(0) at ff_hot within 0.11%, start-up t90 37.335 to
+  37.330 ns, power 1.4282 mW at 501.9 MHz to 1.4245 mW at 499.8 MHz, replica margin 59.41 to 59.35
+  deg, ends f(31) 643.74 to 643.96 MHz. A shorter settling per code in the steps bench moved the
+  smallest step by 0.16 points at 14 ns and was not taken, and the drawn blocks' start-up keeps both
+  codes because the worse one changes with corner. The added benches cost about 31 CPU minutes
+  (spread 15, supply and ripple 6, duty loop 6, jitter 1, and the model's temperature ends).
 
 ## Model and calibration logic
 
