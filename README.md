@@ -90,8 +90,11 @@ noise analysis and its devices make no noise in a transient. At tt, code 16, it 
 (jitter bench, extracted core and DAC): 2.8 ps from the tail sinks' current noise over a half
 period, 18.8 ps from the noise at the pair's switching threshold over the ramp's slope, and 2.2 ps
 from the buffer's edge. The stretch target of 2 ps is missed by the threshold term, which weighs slow
-noise on the swing (from 1 MHz upward) up to 16 times, as a change of period. The method is in
-`doc/design_notes.md`, and the threshold term is not split by device yet.
+noise on the swing (from 1 MHz upward) up to 16 times, as a change of period. The same bench, run once
+outside CI at the other corners (`signoff sim signoff/porvex.toml jitter --corner
+ss_cold,ss_hot,ff_cold,ff_hot` on this revision's circuit), estimates 17.8 ps at ss_cold, 23.9 ps
+at ss_hot, 13.7 ps at ff_cold and 24.2 ps at ff_hot, again mostly the threshold term. The method
+is in `doc/design_notes.md`, and the threshold term is not split by device yet.
 
 `make soak TABLES_FROM=build/signoff/porvex`, on the model tables of that CI run, calibrated the
 model 1,000 times at each of the tt, ss_cold and ff_hot tables over temperature ramps between -40

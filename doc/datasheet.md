@@ -79,7 +79,7 @@ blocks.
 | Tail current against supply ripple, 30 MHz, code 16 (own row) | at most 50 %/V | 44.0 %/V | 65.0 %/V, ss_cold, missed | extracted layout | ripple |
 | Largest single-period departure after a 20 mV supply step, code 16 (own row) | at most 1% | 1.24% | 2.21%, ff_hot, missed | extracted layout | supply |
 | VBP after `en` falls from running (own row) | at least -50 mV | -4.7 mV | -5.7 mV, ff_cold | extracted layout | supply |
-| Period jitter, rms, code 16, estimate from noise analyses (stretch own row) | 2 ps | 19.1 ps | tt only | extracted core and DAC, estimate | jitter |
+| Period jitter, rms, code 16, estimate from noise analyses (stretch own row at tt) | 2 ps | 19.1 ps | 24.2 ps, ff_hot (other corners run once outside CI) | extracted core and DAC, estimate | jitter |
 | Logic bench failures | 0 | 0 | | RTL, Icarus | logic |
 | Unknown outputs after reset | 0 | 0 | | RTL, Icarus | reset |
 | Setup slack at 170 MHz, 5% derate | at least 0 | | 0.60 ns, slow corner | routed logic, OpenROAD | flow |

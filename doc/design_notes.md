@@ -83,7 +83,10 @@ third cut's entries come first, then the second cut's.
   1 uA checks that the kit's resistors make noise: its density over 4kTR must be at least 0.5
   (it reads 1.0). The off-side pair device's own noise during regeneration is left out. At tt the
   estimate is 19.1 ps (ramp 2.8, threshold 18.8, buffer 2.2 ps), far over the 2 ps target, and the
-  threshold term is not split by band or device yet.
+  threshold term is not split by band or device yet. Run once at the other corners, it gives
+  17.8 ps (ss_cold), 23.9 ps (ss_hot), 13.7 ps (ff_cold) and 24.2 ps (ff_hot), the threshold term
+  13.4 to 24.0 ps of it, and the resistor check reads 0.78 at -40 C and 1.19 at 85 C against 4kTR
+  at 300 K, as the temperature moves kT.
 - **The duty loop's margin is 65 deg or more.** The hand estimate of 30 deg at ff_hot assumed two
   equal poles behind a gain of 15. Measured by tone injection at the filter inputs in a transient,
   the loop gain is 1.5 to 2.6 at 12.5 MHz and crosses one at 19 to 31 MHz with 65 to 97 deg
