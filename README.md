@@ -198,9 +198,10 @@ would hold for microseconds, so a minimum LVT switch shorts the filter resistor 
 lets go some tens of ns after `en` rises, its gate ramping down through a second RC.
 
 Departures from the plan, with their reasons, are kept in `doc/design_notes.md`. The main ones
-of this revision: the swing reference, the wider pair, 31 base units in the DAC (the largest
+of the second cut: the swing reference, the wider pair, 31 base units in the DAC (the largest
 code step is the one from code 0, one unit in the base count), the faster OTA and the buffer's
-correction loop.
+correction loop. Those of the third cut: the DAC's gate filter with its start-up bypass, the slow
+fall of the enable copy that kicks VBP, and the clamp replica kept at two units.
 
 ## Model and calibration logic
 
@@ -235,8 +236,8 @@ run time, so the model itself holds no simulated number.
 that the fit does not use at the own point, and `model_far_error_pct` the distance at the
 calibrated code and 0.9 V at the other temperature end, which the own row model_temperature holds
 at 2%. `fit_error_pct` is the largest period residual at the six fit points,
-printed so that the model's reach at the ends of the ranges stays on record (at most 1.05%, at
-ff_hot, on this revision), and `dac_sum_error_pct` compares the sum of the bits' weights with
+printed so that the model's reach at the ends of the ranges stays on record (at most 0.77%, at
+ff_hot, in the CI run of fb34bde), and `dac_sum_error_pct` compares the sum of the bits' weights with
 the current at code 31.
 
 porvex_cal holds these registers:

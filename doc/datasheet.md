@@ -34,8 +34,10 @@ next enable.
 
 ## Characteristics
 
-Every figure is from `make test` on this revision: `signoff run signoff/porvex.toml` at the five
-corners below, the code steps and the duty under mismatch over 12 fixed-seed samples at tt.
+Every figure is from a clean clone's `.ci/run` (`make test`) on fb34bde: `signoff run
+signoff/porvex.toml` at the five corners below, the code steps, the duty and the untrimmed spread
+under 12 fixed-seed mismatch samples (at tt, or at ss_cold and ff_hot for the spread rows). Rows
+marked missed are the project's own rows of the third cut, listed in `signoff/pending`.
 Transistor figures are simulated with the core and the DAC extracted from their layouts and the
 V-to-I converter, buffer and prescaler as schematics; sign-off labels such a mixed run
 "schematic". Model figures come from the real-number model fitted at each corner to those same
