@@ -105,11 +105,11 @@ transistors calibrate to 18) and the ff_hot table below -30 C picks 7 and 8 (ff_
 
 ![Whole circuit at tt](doc/porvex_demo.png)
 
-The plot is `make demo` on this revision (tt, core and DAC extracted): `en` rises at 12.5 ns and
+The plot is `make demo` on fb34bde (tt, core and DAC extracted): `en` rises at 12.5 ns and
 the core starts on the reset code 10000 once its tail current has come up (outp and outn are
 0.1 V apart 22 ns after `en`), clamped at first while VBP settles. The
 prescaler runs from 102 ns, the search counts over eight reference periods from 140 to 460 ns and
-clears bit 4 at 542 ns (the clock ran at 530 MHz over the window), then tries code 01000.
+clears bit 4 at 542 ns (the clock ran at 529 MHz over the window), then tries code 01000.
 
 ## Running
 

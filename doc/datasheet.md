@@ -140,8 +140,8 @@ The V-to-I converter, buffer and prescaler are not drawn yet.
 
 ## Curves
 
-The curves are made by `tools/datasheet_plots.py` from the sign-off run of `make test` on this
-revision (`build/signoff/porvex`) and from `make demo`.
+The curves are made by `tools/datasheet_plots.py` from the sign-off run of the clean-clone CI run
+of fb34bde (`build/signoff/porvex`) and from `make demo` on the same revision.
 
 ![Frequency against code](datasheet/frequency_code.png)
 
