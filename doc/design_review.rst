@@ -142,7 +142,7 @@ notes and ran more cases through ``signoff sim``, added items 15 to 19.
        20 ns, about 0.4 cycles of phase that no loop on a 25 MHz reference removes.
      - high
      - MREF takes its gate through a 160 kHz low-pass (560 kOhm and 1.8 pF), shorted in standby
-       and for some tens of ns after en rises by a switch whose gate ramps down slowly, so
+       and for tens to hundreds of ns after en rises by a switch whose gate ramps down slowly, so
        start-up and calibration are unchanged. The ripple rows are met at tt, ss_hot, ff_cold
        and ff_hot but missed at ss_cold (55 and 65 %/V), where other paths remain, and the step
        row is missed at every corner (1.2 to 2.2%). Both stand on the pending list with their

@@ -12,6 +12,7 @@ XMEN4 enp enb vdd vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.487 as=0.487 pd
 * about 1.3 uA to the pin current. The layout draws both as 3.2/1 fingers (5 and 8).
 XMIN ibias ibias vss vss sky130_fd_pr__nfet_01v8 W=16 L=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ weak inversion, vdsat near 0.1 V
 XMREF nref gate_filter vss vss sky130_fd_pr__nfet_01v8 W=25.6 L=1 ad=7.424 as=7.424 pd=51.78 ps=51.78 $ 1.6 times MIN, drain sits at vbp, 0.21 V at ss_cold
+XMRS vbp enp nref vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * GATE FILTER
 * The bias source's own capacitance to vdd puts supply ripple on the ibias node, and the mirror
@@ -22,13 +23,12 @@ XCFILTER gate_filter vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 $ about 1.8 pF, 16
 
 * FILTER BYPASS
 * MREF's gate charge changes when its drain is released at en rise, and the filter alone would
-* hold that error for microseconds. XMBYP shorts R_filter in standby and lets go some tens of ns
-* after en rises, once the ibias node has recovered. Its gate ramps down slowly from enb, so its
-* channel charge returns to the ibias side, and only its small overlap couples into the filter.
+* hold that error for microseconds. XMBYP shorts R_filter in standby and lets go tens to hundreds
+* of ns after en rises, once the ibias node has recovered. Its gate ramps down slowly from enb, so
+* its channel charge returns to the ibias side, and only its small overlap couples into the filter.
 XMBYP ibias bypass gate_filter vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, LVT so it still conducts at ss_cold with its source near 0.85 V
 XRBYP enb bypass vss sky130_fd_pr__res_high_po W=0.35 L=540 $ about 560 kOhm
-XCBYP bypass vss sky130_fd_pr__cap_mim_m3_1 W=20 L=20 $ about 0.8 pF, opens 60 ns after en at ss_cold and 200 ns at tt
-XMRS vbp enp nref vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCBYP bypass vss sky130_fd_pr__cap_mim_m3_1 W=20 L=20 $ about 0.8 pF, the switch opens about 290 ns after en at tt
 
 * REFERENCE UNITS
 * Standby pulls vbp to vdd, so every PMOS source is off and nothing flows.

@@ -195,7 +195,7 @@ The bias source's own capacitance to vdd puts supply ripple on the ibias pin. Th
 mirror therefore takes its gate through about 560 kOhm and a 1.8 pF MIM to vss, a 160 kHz pole.
 The mirror's gate charge changes when its drain is released at `en` rise, which the filter alone
 would hold for microseconds, so a minimum LVT switch shorts the filter resistor in standby and
-lets go some tens of ns after `en` rises, its gate ramping down through a second RC.
+lets go tens to hundreds of ns after `en` rises, its gate ramping down through a second RC.
 
 Departures from the plan, with their reasons, are kept in `doc/design_notes.md`. The main ones
 of the second cut: the swing reference, the wider pair, 31 base units in the DAC (the largest

@@ -16,7 +16,7 @@ third cut's entries come first, then the second cut's.
   XMRS releases its drain at en rise, about 5 fC. Behind a 1 pF filter that was 4.5 mV on the
   gate, and the clock at code 16 started 11% fast and was still 2% fast 250 ns after en (scratch
   transient, tt, extracted). XMBYP, a minimum LVT switch, now shorts R_filter while enb is high and
-  for some tens of ns after en rises, its gate ramping down through a second 560 kOhm and a 0.8 pF
+  for tens to hundreds of ns after en rises, its gate ramping down through a second 560 kOhm and a 0.8 pF
   MIM. A first switch of W=4 coupled 1.9 mV into the filter through its overlap while its gate kept
   ramping, which the minimum switch cuts to about 0.2 mV. The clock at code 16 now stays within
   about 0.3% from 70 ns to 400 ns after en at tt (schematic) and settles by 85 ns at ss_cold and
