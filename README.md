@@ -134,7 +134,8 @@ speed. Against X = 226 s, CI took 76 X and its longest run 2.8 X, over the 50 X 
 35.3 s first timed, it took 488 X. The log prints each bench's runs and minutes. In that run the
 other configurations started only after the whole circuit's had ended, because the Makefile
 waited for a spec line of PASS or FAIL and this one was OPEN. The Makefile now also starts them on
-OPEN, and CI was not run again after that change.
+OPEN, and a second clean-clone `.ci/run`, on f602cb2 with that change, exited 0 after 48 min 47 s
+and 292.5 CPU minutes with the same figures and verdicts.
 
 `make` needs ngspice 45 with XSPICE and d_cosim, Verilator, Icarus Verilog 13, Magic, OpenROAD
 with OpenROAD-flow-scripts under `FLOW_HOME`, a C++ compiler and the SKY130A kit under
