@@ -354,15 +354,11 @@ foreach finger [split drrmrmrmrmrmrrd ""] {
     dev XMM$k NMU $x [base NMU $y_n]
     rect metal1 [expr {$x - 0.76}] $y_n [expr {$x - 0.53}] [expr {$y_vss + 0.15}]
     switch $finger {
-        m {
-            stub ibias SD [expr {$x + 0.645}] [expr {$y_n - 0.16}]
+        m - r {
+            lassign [dict get {m {ibias ibias} r {nref gate_filter}} $finger] drain gate
+            stub $drain SD [expr {$x + 0.645}] [expr {$y_n - 0.16}]
             rect metal1 [expr {$x - 0.48}] [expr {$y_gate - 0.115}] [expr {$x + 0.48}] [expr {$y_gate + 0.115}]
-            stub ibias NG $x [expr {$y_gate - 0.05}]
-        }
-        r {
-            stub nref SD [expr {$x + 0.645}] [expr {$y_n - 0.16}]
-            rect metal1 [expr {$x - 0.48}] [expr {$y_gate - 0.115}] [expr {$x + 0.48}] [expr {$y_gate + 0.115}]
-            stub gate_filter NG $x [expr {$y_gate - 0.05}]
+            stub $gate NG $x [expr {$y_gate - 0.05}]
         }
         d {
             rect metal1 [expr {$x + 0.53}] $y_n [expr {$x + 0.76}] [expr {$y_vss + 0.15}]
@@ -404,11 +400,11 @@ set x_end [mim XCFILTER 30 111.5 $y_cap gate_filter]
 # Twenty 27 um segments in series, both ends at the bottom
 set x_res [expr {$x_end + 2.0}]
 set y_res -13.0
-box values [um $x_res] [um $y_res] [um $x_res] [um $y_res]
-magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 XRFILTER w 0.35 l 27 nx 20 snake 1 guard 0
 set y_end [expr {$y_res + 1.08}]
-proc resistor_ends {x nets} {
+proc resistor {name x nets} {
     global y_res y_end
+    box values [um $x] [um $y_res] [um $x] [um $y_res]
+    magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 $name w 0.35 l 27 nx 20 snake 1 guard 0
     foreach net $nets x_term [list [expr {$x + 0.175}] [expr {$x + 15.945}]] {
         rect metal1 [expr {$x_term - 0.175}] $y_res [expr {$x_term + 0.175}] [expr {$y_res + 2.16}]
         foreach y_contact [list [expr {$y_end - 0.5}] [expr {$y_end + 0.5}]] {
@@ -417,7 +413,7 @@ proc resistor_ends {x nets} {
         stub $net NG $x_term $y_end
     }
 }
-resistor_ends $x_res {gate_filter ibias}
+resistor XRFILTER $x_res {gate_filter ibias}
 
 # FILTER BYPASS
 # The switch sits right beside R_filter, so the gate_filter track ends before the bypass track
@@ -436,9 +432,7 @@ rect metal1 [expr {$x_switch - 0.13}] [expr {$y_gate_switch - 0.115}] [expr {$x_
 stub bypass NG [expr {$x_switch + 1.5}] $y_gate_switch
 
 set x_res [expr {$x_switch + 3.0}]
-box values [um $x_res] [um $y_res] [um $x_res] [um $y_res]
-magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 XRBYP w 0.35 l 27 nx 20 snake 1 guard 0
-resistor_ends $x_res {enb bypass}
+resistor XRBYP $x_res {enb bypass}
 
 set x_end [mim XCBYP 20 [expr {$x_res + 18.0}] $y_cap bypass]
 rect metal1 [expr {$x_last + 1.9}] [expr {$y_vss - 0.15}] [expr {$x_end - 0.5}] [expr {$y_vss + 0.15}]
