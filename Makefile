@@ -9,7 +9,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 export PDK_ROOT
 
-.PHONY: all tools layout layout-png demo datasheet switching soak test test-own clean
+.PHONY: all tools layout layout-png demo datasheet switching soak powerup test test-own clean
 
 all: $(COSIM)
 
@@ -111,6 +111,15 @@ soak: layout | tools
 	$(PYTHON) tools/soak_report.py --expected $(SOAK_RUNS) --command "make soak$(if $(TABLES_FROM), TABLES_FROM=$(TABLES_FROM))" \
 	  $(foreach corner,$(SOAK_CORNERS),--runs $(corner)=doc/soak/$(corner).csv) \
 	  --summary doc/soak/summary.md --histogram doc/soak/histogram.png
+
+# POWER-UP AT EVERY CORNER
+# The sign-off holds the powerup bench at tt only, because a whole search on transistors takes
+# about 35 CPU minutes a corner. This runs it at every corner, one core each.
+POWERUP_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
+POWERUP_CORES ?= 5
+powerup: $(COSIM) layout
+	rm -rf $(BUILD)/powerup
+	signoff sim signoff/porvex.toml powerup --corner $(POWERUP_CORNERS) -j $(POWERUP_CORES) --out $(BUILD)/powerup
 
 # TESTS
 # The whole circuit's configuration takes most of the CPU time, and its planted faults share

@@ -189,3 +189,9 @@ notes and ran more cases through ``signoff sim``, added items 15 to 19.
      - en_buf falls through a weak W=0.42 L=8 device while XOFFVBP holds VBP, so VBP stays above
        -6 mV.
      - enable_fall row on the supply bench at every corner, and the case enable_fall_below
+   * - 20
+     - With ``en`` high from power-up the filter bypass never closed, so the search ended on
+       code 31, 44% fast.
+     - high
+     - A bias-timed hold and ramp closes the bypass at power-on and every ``en`` rise.
+     - powerup bench, every corner

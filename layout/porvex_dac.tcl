@@ -5,7 +5,8 @@ cd build/layout
 cellname rename (UNNAMED) porvex_dac
 
 # DEVICE TYPES
-# Kit parameters, then the bounding box and diffusion span in the generated cell's own um.
+# Kit parameters, then the bounding box and diffusion span in the generated cell's own um,
+# and lvt for a low-threshold device.
 # gencell places a cell by its lower-left corner, so the boxes were read from the cells.
 array set kind {
     U    {pfet {w 0.5 l 4 nf 1 guard 0 botc 0}      {-2.47 -0.74 2.47 0.57}    {-0.43 0.07}}
@@ -26,6 +27,9 @@ array set kind {
     NRS  {nfet {w 4 l 0.15 nf 1 guard 0 topc 0}     {-0.365 -2.285 0.365 2.285} {-1.845 2.155}}
     NMU  {nfet {w 3.2 l 1 nf 1 guard 0 topc 0}      {-0.79 -1.885 0.79 1.885}  {-1.445 1.755}}
     NBST {nfet {w 1 l 2 nf 1 guard 0 topc 0}        {-1.29 -0.785 1.29 0.785}  {-0.345 0.655}}
+    NTIM {nfet {w 0.42 l 2 nf 1 guard 0 topc 0}     {-1.29 -0.495 1.29 0.495}  {-0.055 0.365}}
+    NRMP {nfet {w 1.28 l 1 nf 1 guard 0 topc 0}     {-0.79 -0.925 0.79 0.925}  {-0.485 0.795}}
+    NBYP {nfet {w 0.84 l 0.15 nf 1 guard 0 topc 0}  {-0.365 -0.705 0.365 0.705} {-0.265 0.575} lvt}
 }
 
 proc um {v} {format %.3fum $v}
@@ -38,10 +42,12 @@ proc rect {layer x1 y1 x2 y2} {
 # Places a device with its generated cell's origin at (x, y).
 proc dev {name type x y} {
     global kind
-    lassign $kind($type) flavour params bbox
+    lassign $kind($type) flavour params bbox - threshold
+    set model sky130_fd_pr__${flavour}_01v8
+    if {$threshold ne ""} {append model _$threshold}
     box values [um [expr {$x + [lindex $bbox 0]}]] [um [expr {$y + [lindex $bbox 1]}]] \
         [um [expr {$x + [lindex $bbox 0]}]] [um [expr {$y + [lindex $bbox 1]}]]
-    eval magic::gencell sky130::sky130_fd_pr__${flavour}_01v8 $name $params
+    eval magic::gencell sky130::$model $name $params
 }
 
 # Origin y that puts a device's diffusion bottom (pfet) or top (nfet) at y.
@@ -258,7 +264,8 @@ array set index {
     SD,enb 0  SD,xswing 0  SD,sense 0  SD,nref 0
     SD,enp 1  SD,iswing 1  SD,boost 1  SD,ibias 1
     SD,xbuf 2  SD,vbp 2  SD,ibuf 3
-    NG,enp 0  NG,en 1  NG,sense 1  NG,boost 2  NG,enb 3  NG,ibias 4  NG,gate_filter 2  NG,bypass 1
+    NG,ibias 0  NG,en 1  NG,sense 1  NG,boost 2  NG,enb 3  NG,enp 4  NG,gate_filter 2
+    SD,bypass 0  SD,timer 1  SD,xramp 2
 }
 foreach n {0 1 2 3 4} {
     array set index [list PG,code$n 1 PG,cb$n 2 SD,cb$n 0 SD,ct$n 1 NG,code$n 1 NG,cb$n 2]
@@ -369,33 +376,38 @@ foreach finger [split drrmrmrmrmrmrrd ""] {
     incr k
 }
 
-proc plate_to_vss {x} {
-    global y_vss
-    rect via1 [expr {$x - 0.13}] [expr {$y_vss - 0.13}] [expr {$x + 0.13}] [expr {$y_vss + 0.13}]
-    rect metal2 [expr {$x - 0.2}] [expr {$y_vss - 0.2}] [expr {$x + 0.2}] [expr {$y_vss + 0.2}]
-    rect via2 [expr {$x - 0.14}] [expr {$y_vss - 0.14}] [expr {$x + 0.14}] [expr {$y_vss + 0.14}]
+proc plate_to {x y} {
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    rect metal2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
 }
 
 # GATE FILTER
-# The MIMs and the resistors sit right of the array. The MIM's bottom plate is tied to the vss
-# rail in the margin right of its top plate, where no capm lies over the vias.
+# The MIMs and the resistors sit right of the array. A MIM's top plate is reached on met4 from a
+# via on its net's track, 2 um left of the plate's middle unless x_via is given. The met4 rises
+# into the plate, or to the track's height where the track passes beside the plate, and runs
+# across to the middle. The bottom plate is tied to the supply line at y_supply in the margin
+# right of the top plate, where no capm lies over the vias.
 # A MIM of side w spans w + 1.86 by w + 0.4 about its origin, and its bottom plate is reached
 # at w/2 - 0.1 right of the origin.
-proc mim {name w x y top} {
+proc mim {name w x y top y_supply {channel NG} {x_via ""}} {
     box values [um $x] [um $y] [um $x] [um $y]
     magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $w l $w
     set x0 [expr {$x + ($w + 1.86) / 2.0}]
-    set y0 [expr {$y + ($w + 0.4) / 2.0}]
-    set x_drop [expr {$x0 - 2.0}]
-    set y_track [track_y NG $top]
-    rect metal4 [expr {$x_drop - 0.3}] [expr {$y_track - 0.2}] [expr {$x_drop + 0.3}] [expr {$y0 - $w / 2.0 + 0.6}]
-    rect via3 [expr {$x_drop - 0.16}] [expr {$y_track - 0.16}] [expr {$x_drop + 0.16}] [expr {$y_track + 0.16}]
-    reach NG $top $x_drop
-    plate_to_vss [expr {$x0 + $w / 2.0 - 0.1}]
+    if {$x_via eq ""} {set x_via [expr {$x0 - 2.0}]}
+    set y_track [track_y $channel $top]
+    set y_turn [expr {max($y_track, $y + 0.8)}]
+    rect metal4 [expr {$x_via - 0.3}] [expr {$y_track - 0.2}] [expr {$x_via + 0.3}] [expr {$y_turn + 0.3}]
+    rect metal4 [expr {$x_via - 0.3}] [expr {$y_turn - 0.3}] $x0 [expr {$y_turn + 0.3}]
+    rect via3 [expr {$x_via - 0.16}] [expr {$y_track - 0.16}] [expr {$x_via + 0.16}] [expr {$y_track + 0.16}]
+    reach $channel $top $x_via
+    if {$y_supply ne ""} {
+        plate_to [expr {$x0 + $w / 2.0 - 0.1}] $y_supply
+    }
     return [expr {$x + $w + 1.86}]
 }
 set y_cap -12.5
-set x_end [mim XCFILTER 30 111.5 $y_cap gate_filter]
+set x_end [mim XCFILTER 30 111.5 $y_cap gate_filter $y_vss]
 
 # Twenty 27 um segments in series, both ends at the bottom
 set x_res [expr {$x_end + 2.0}]
@@ -416,26 +428,72 @@ proc resistor {name x nets} {
 resistor XRFILTER $x_res {gate_filter ibias}
 
 # FILTER BYPASS
-# The switch sits right beside R_filter, so the gate_filter track ends before the bypass track
-# begins. Run side by side, the two tracks coupled the bypass ramp into the filter (1.4 mV
-# over 500 ns at tt). The same resistor and a 20 um MIM delay enb right of the switch.
-set x_switch [expr {$x_res + 19.1}]
-set y_switch -6.0
-rail p [expr {$x_switch - 2.2}] [expr {$x_switch - 1.2}] $y_vss
-box values [um [expr {$x_switch - 0.365}]] [um [expr {$y_switch - 0.365 - 0.495}]] \
-    [um [expr {$x_switch - 0.365}]] [um [expr {$y_switch - 0.365 - 0.495}]]
-magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt XMBYP w 0.42 l 0.15 nf 1 guard 0 topc 0
-stub ibias NG [expr {$x_switch - 0.22}] [expr {$y_switch - 0.16}]
-stub gate_filter NG [expr {$x_switch + 0.22}] [expr {$y_switch - 0.16}]
-set y_gate_switch [expr {$y_switch - 0.42 - 0.325}]
+# The switch sits right beside R_filter, and the gate_filter track ends at it. The timer and the
+# ramp lie right of the switch on the periphery's rows and rails, with timer and bypass on SD
+# tracks of their own. A bypass track run beside the gate_filter track coupled the ramp into the
+# filter (1.4 mV over 500 ns at tt), so neither net comes near gate_filter.
+set x_switch [expr {$x_res + 17.7}]
+rail p [expr {$x_switch - 0.6}] [expr {$x_switch + 8.1}] $y_vss
+rail n [expr {$x_switch + 0.6}] [expr {$x_switch + 5.2}] $y_vdd
+rect nwell [expr {$x_switch + 0.2}] [expr {$y_vdd - 0.4}] [expr {$x_switch + 5.6}] [expr {$y_p + 1.6}]
+
+dev XMBYP NBYP $x_switch [base NBYP $y_n]
+stub gate_filter NG [expr {$x_switch - 0.22}] [expr {$y_n - 0.16}]
+stub ibias NG [expr {$x_switch + 0.22}] [expr {$y_n - 0.16}]
+set y_gate_switch [expr {$y_n - 0.84 - 0.325}]
 rect metal1 [expr {$x_switch - 0.13}] [expr {$y_gate_switch - 0.115}] [expr {$x_switch + 1.6}] [expr {$y_gate_switch + 0.115}]
-stub bypass NG [expr {$x_switch + 1.5}] $y_gate_switch
+stub bypass SD [expr {$x_switch + 1.5}] $y_gate_switch
 
-set x_res [expr {$x_switch + 3.0}]
-resistor XRBYP $x_res {enb bypass}
+mos XMRST PG [expr {$x_switch + 1.28}] vdd - bypass
+mos XMTRST PG [expr {$x_switch + 2.8}] timer - vdd
+mos XMREL PG [expr {$x_switch + 4.0}] bypass - xramp
+mos XMTEN N42 [expr {$x_switch + 2.8}] timer enp -
+mos XMTIM NTIM [expr {$x_switch + 4.8}] - ibias vss
+mos XMRAMP NRMP [expr {$x_switch + 7.2}] xramp ibias vss
+rect metal1 [expr {$x_switch + 2.905}] [expr {$y_n - 0.325}] [expr {$x_switch + 3.77}] [expr {$y_n - 0.095}]
 
-set x_end [mim XCBYP 20 [expr {$x_res + 18.0}] $y_cap bypass]
-rect metal1 [expr {$x_last + 1.9}] [expr {$y_vss - 0.15}] [expr {$x_end - 0.5}] [expr {$y_vss + 0.15}]
+# The PG tracks cannot pass XCFILTER, so enp comes up to these P gates from the NG channel
+set y_gate [expr {$y_p + 1.37}]
+rect metal1 [expr {$x_switch + 1.15}] [expr {$y_gate - 0.115}] [expr {$x_switch + 2.93}] [expr {$y_gate + 0.115}]
+stub enp NG [expr {$x_switch + 2.04}] $y_gate
+rect metal1 [expr {$x_switch + 3.87}] [expr {$y_gate - 0.115}] [expr {$x_switch + 4.72}] [expr {$y_gate + 0.115}]
+stub timer SD [expr {$x_switch + 4.72}] $y_gate
+
+# gate_filter runs between vss shields from the mirror to the switch, which are tied to the first
+# dummy's gate. ibias carries the pin's ripple, and enp, which follows vdd, now runs to the
+# bypass on the track below, where no gate_filter stub crosses it.
+set x_shield [expr {$x_mirror - 7 * 1.9 - 0.65}]
+set y_shield [expr {$y_n - 3.475}]
+rect metal1 [expr {$x_shield - 0.13}] [expr {$y_shield - 0.16}] [expr {$x_shield + 0.13}] [expr {$y_shield + 0.16}]
+rect via1 [expr {$x_shield - 0.13}] [expr {$y_shield - 0.13}] [expr {$x_shield + 0.13}] [expr {$y_shield + 0.13}]
+foreach i {1 3} {
+    set yt [expr {$y_n - 4.8 - 0.66 * $i}]
+    rect metal2 [expr {$x_shield - 0.14}] [expr {$yt - 0.185}] [expr {$x_shield + 0.14}] [expr {$y_shield + 0.16}]
+    rect via2 [expr {$x_shield - 0.14}] [expr {$yt - 0.14}] [expr {$x_shield + 0.14}] [expr {$yt + 0.14}]
+    rect metal3 [expr {$x_shield - 0.3}] [expr {$yt - 0.17}] [expr {$x_switch + 0.1}] [expr {$yt + 0.17}]
+    lappend span(NG,$i) [expr {$x_shield - 0.3}] [expr {$x_switch + 0.1}] shield
+}
+
+# XCTIM sits on XCBYP, and their bottom plates are joined, as both return to vdd
+set x_cap [expr {$x_switch + 9.0}]
+set x_end [mim XCBYP 20 $x_cap $y_cap bypass $y_vdd SD [expr {$x_switch + 5.6}]]
+mim XCTIM 10 $x_cap [expr {$y_cap + 20.9}] timer "" SD [expr {$x_switch + 3.2}]
+rect metal3 $x_cap [expr {$y_cap + 20.4}] [expr {$x_cap + 11.86}] [expr {$y_cap + 20.9}]
+
+# vss runs along the periphery. vdd leaves the end of the array's rail on met2 over the vbp
+# strap, and runs on met1 below XCFILTER and R_filter to keep supply ripple off the resistor.
+rect metal1 [expr {$x_last + 1.9}] [expr {$y_vss - 0.15}] [expr {$x_switch - 0.6}] [expr {$y_vss + 0.15}]
+set x_jog [expr {$x_last + 4.4}]
+set x_riser [expr {$x_switch + 8.6}]
+set y_low [expr {$y_res - 0.6}]
+foreach {x y} [list [expr {$x_last + 1.6}] $y_vdd $x_jog $y_low] {
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+rect metal2 [expr {$x_last + 1.4}] [expr {$y_vdd - 0.2}] [expr {$x_jog + 0.2}] [expr {$y_vdd + 0.2}]
+rect metal2 [expr {$x_jog - 0.2}] [expr {$y_low - 0.2}] [expr {$x_jog + 0.2}] [expr {$y_vdd + 0.2}]
+rect metal1 [expr {$x_jog - 0.3}] [expr {$y_low - 0.15}] [expr {$x_riser + 0.15}] [expr {$y_low + 0.15}]
+rect metal1 [expr {$x_riser - 0.15}] [expr {$y_low - 0.15}] [expr {$x_riser + 0.15}] $y_vdd
+rect metal1 [expr {$x_switch + 5.2}] [expr {$y_vdd - 0.15}] [expr {$x_end - 0.5}] [expr {$y_vdd + 0.15}]
 
 # SUPPLY RAILS AND STRAPS
 rail n -3.3 [expr {$x_last + 1.9}] $y_vdd

@@ -22,13 +22,20 @@ XRFILTER ibias gate_filter vss sky130_fd_pr__res_high_po W=0.35 L=540 $ about 56
 XCFILTER gate_filter vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 $ about 1.8 pF, 160 kHz with R_filter, and MREF's Cgd from the vbp side is a 0.4% divider
 
 * FILTER BYPASS
-* MREF's gate charge changes when its drain is released at en rise, and the filter alone would
-* hold that error for microseconds. XMBYP shorts R_filter in standby and lets go tens to hundreds
-* of ns after en rises, once the ibias node has recovered. Its gate ramps down slowly from enb, so
-* its channel charge returns to the ibias side, and only its small overlap couples into the filter.
-XMBYP ibias bypass gate_filter vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, LVT so it still conducts at ss_cold with its source near 0.85 V
-XRBYP enb bypass vss sky130_fd_pr__res_high_po W=0.35 L=540 $ about 560 kOhm
-XCBYP bypass vss sky130_fd_pr__cap_mim_m3_1 W=20 L=20 $ about 0.8 pF, the switch opens about 290 ns after en at tt
+* XMBYP shorts R_filter in standby, and from power-on and every en rise until the bias has
+* flowed for a set time, so MREF's gate starts from the ibias node whichever of vdd, the bias
+* and en came last. timer and bypass start at vdd at power-on because their MIMs return to vdd.
+* XMTIM then sets the hold and XMRAMP a slow ramp that opens the switch, so its channel charge
+* returns to the ibias side.
+XMBYP ibias bypass gate_filter vss sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ 9 kOhm at ss_cold, where 0.42 took 0.4 us to charge the filter from power-on
+XMTRST timer enp vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMTEN timer enp xtimer vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMTIM xtimer ibias vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ about 0.28 uA
+XCTIM timer vdd sky130_fd_pr__cap_mim_m3_1 W=10 L=10 $ about 0.2 pF, a hold of 0.35 us at tt and 0.65 us at ss_cold, where the switch is weakest
+XMRST bypass enp vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMREL bypass timer xramp vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRAMP xramp ibias vss vss sky130_fd_pr__nfet_01v8 W=1.28 L=1 ad=0.371 as=0.371 pd=3.14 ps=3.14 $ 0.08 of MIN, about 1.7 uA
+XCBYP bypass vdd sky130_fd_pr__cap_mim_m3_1 W=20 L=20 $ about 0.8 pF, a 2 V/us ramp that opens the switch 0.6 to 1.1 us after the bias flows
 
 * REFERENCE UNITS
 * Standby pulls vbp to vdd, so every PMOS source is off and nothing flows.

@@ -133,7 +133,7 @@ that `tools/soak_report.py` writes.
 | Block | Area | Source |
 |---|---|---|
 | porvex_core | 7408 um2 | drawn layout, `signoff run signoff/porvex_core.toml` |
-| porvex_dac | 11147 um2, of which about 5200 um2 is the strip right of the array that holds the gate filter and its bypass | drawn layout, `signoff run signoff/porvex_dac.toml` |
+| porvex_dac | 10440 um2, of which about 4500 um2 is the strip right of the array that holds the gate filter and its bypass | drawn layout, `signoff run signoff/porvex_dac.toml` |
 | porvex_cal | 1599 um2 of cells in a 3799 um2 core at 35% utilisation | OpenROAD flow on sky130hd, flow bench |
 
 The V-to-I converter, buffer and prescaler are not drawn yet.

@@ -4,6 +4,39 @@ Each entry is a failure met while building the design, with its cause and the fi
 come from scratch block benches on the schematic unless a bench of the project is named. The
 third cut's entries come first, then the second cut's.
 
+## Repairs of the third cut
+
+- **With `en` high from power-up the filter bypass never closed.** XMBYP's gate was an RC from enb,
+  and with `en` tied high enb never rose, so MREF's gate charged from 0 V through R_filter alone.
+  With vdd, the bias and `en` rising together over 50 ns, the tail current stayed 73 to 82% low
+  from the first counting window (powerup_tail bench before the change, tt, ss_cold and ff_hot,
+  extracted DAC), and the start-up boost kept cycling the bias line against the starved mirror.
+  The search then kept every bit and ended on code 31, which runs 44% fast once the filter settles.
+  XMBYP's gate is now a node whose MIM returns to vdd, so it starts at vdd at power-on, and a PMOS
+  resets it to vdd while `en` is low. Once `en` is high a second node, timed by a 0.2 pF MIM and a
+  0.28 uA copy of the pin current, holds the switch fully on, and a 1.7 uA copy then ramps its gate
+  down through a PMOS that slows the ramp near its own threshold. Nothing moves before the bias
+  flows, so the hold counts from whichever of vdd, the bias and `en` came last.
+- **A bias-timed ramp alone left the slow corners unsettled.** The first repair ramped the gate down
+  from the moment the bias flowed, with the minimum switch. At ss_cold the LVT switch with its
+  source near 0.72 V has 26 kOhm even at full gate drive, and it stopped conducting before the
+  filter had charged, so the tail current was 45% low at 300 ns and 6% low at 3 us (DAC alone
+  against a settled copy, schematic, scratch bench). A hold at vdd before the ramp brought ss_cold to
+  2.3% low at 300 ns. A switch of W=0.84 (9 kOhm at ss_cold) brought every corner within 0.5% from
+  200 ns, and its release moves the tail current by 0.15% at most, although its overlap couples
+  twice the charge of the minimum switch into the filter.
+- **The sensed tail current rings from step to step.** In a transient of the DAC with a 1 ns step,
+  i(vtail) alternated by 0.8% from one time point to the next. The powerup_tail bench therefore
+  compares averages over each reference period.
+- **The whole circuit through a search is a long run.** 2.57 us of the whole circuit with a settled
+  DAC copy beside it ran past the sign-off's 30 minute time-out at every corner. The copy added
+  about 46% to a run and an 80 ps step saved about 19% (300 ns runs at tt, schematic), but at
+  80 ps the search at tt ended on code 13 at 491.7 MHz where 40 ps ends on code 12 at 480.9 MHz,
+  so the step stays at 40 ps. Without the copy a run still takes about 40 CPU minutes (tt,
+  extracted, with six other runs on the machine), so sign-off holds the powerup bench at tt, `make
+  powerup` runs every corner, and the tail current is judged at every corner on the DAC alone in
+  the powerup_tail bench, as the fault was first shown.
+
 ## Third cut
 
 - **The bias pin carried supply ripple into every DAC unit.** The bias source's 1 pF to vdd drives
@@ -15,9 +48,9 @@ third cut's entries come first, then the second cut's.
 - **A plain gate filter held MREF's start-up kick for microseconds.** MREF's gate charge changes when
   XMRS releases its drain at en rise, about 5 fC. Behind a 1 pF filter that was 4.5 mV on the
   gate, and the clock at code 16 started 11% fast and was still 2% fast 250 ns after en (scratch
-  transient, tt, extracted). XMBYP, a minimum LVT switch, now shorts R_filter while enb is high and
-  for tens to hundreds of ns after en rises, its gate ramping down through a second 560 kOhm and a 0.8 pF
-  MIM. A first switch of W=4 coupled 1.9 mV into the filter through its overlap while its gate kept
+  transient, tt, extracted). XMBYP, a minimum LVT switch, was made to short R_filter while enb was
+  high and for tens to hundreds of ns after en rose, its gate ramping down through a second 560 kOhm
+  and a 0.8 pF MIM (replaced since, see the power-up entry below). A first switch of W=4 coupled 1.9 mV into the filter through its overlap while its gate kept
   ramping, which the minimum switch cuts to about 0.2 mV. The clock at code 16 now stays within
   about 0.3% from 70 ns to 400 ns after en at tt (schematic) and settles by 85 ns at ss_cold and
   ff_hot.
