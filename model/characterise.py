@@ -13,12 +13,14 @@ FREQ_LINE = re.compile(r"^code (\d+), vtune (\S+): (\S+) MHz")
 FIGURE_LINE = re.compile(r"^(\w+) = (\S+)$")
 
 # SETTINGS
-# The fit takes codes 0 and 31, each at both ends and the middle of the tune range, so the
-# model interpolates inside them. Code 8 at 0.7 V rides in the same transient and is
-# left out of the fit, for the check with the calibrated code at 0.9 V.
+# The fit takes codes 0 and 31, each at both ends and the middle of the tune range, and codes 4
+# and 16 at a low swing, so the model interpolates inside them. With codes 0 and 31 alone, code
+# 8 at 0.7 V read 2.4% fast at ss_hot once the tail current of a start from standby had settled,
+# because the low-swing corner of the plane was left to the equation. Code 8 at 0.7 V rides in
+# the same transient and is left out of the fit, for the check with the calibrated code at 0.9 V.
 # Code 0 stops at vtune 1.0 V, because at ss, -40 C it ran at 212 MHz at 1.3 V, under the
 # 225 MHz that the frequency script can time in its window, and reads 248 MHz at 1.0 V.
-FIT_POINTS = [(0, 0.5), (0, 0.9), (0, 1.0), (31, 0.5), (31, 0.9), (31, 1.3)]
+FIT_POINTS = [(0, 0.5), (0, 0.9), (0, 1.0), (4, 0.6), (16, 0.7), (31, 0.5), (31, 0.9), (31, 1.3)]
 SECOND_CHECK = (8, 0.7)
 TUNES = (0.5, 0.9, 1.3)
 CAL_TUNE = 0.9
@@ -27,10 +29,10 @@ CODES = (0, 1, 2, 4, 8, 16, 31)
 # ENDS
 # The same process is characterised again at the other ends of the locked corners' temperature
 # and supply ranges, wherever the corner's own point is not already there. Each temperature end
-# has its own period fit, on five of the six fit points. In a run with code 0 at 1.3 V, leaving
-# out code 31 at 0.9 V moved the worst error over nine settings from 0.79 to 0.86% (tt, -40 C),
-# 0.95 to 1.15% (tt, 85 C) and 0.96 to 0.81% (ss, 85 C) against all six. Four points reached
-# 1.65%.
+# has its own period fit, on the fit points but code 31 at 0.9 V. In a run with code 0 at 1.3 V
+# and without codes 4 and 16, leaving out code 31 at 0.9 V moved the worst error over nine settings from
+# 0.79 to 0.86% (tt, -40 C), 0.95 to 1.15% (tt, 85 C) and 0.96 to 0.81% (ss, 85 C) against all
+# six. Four points reached 1.65%.
 # A supply end has the DC run alone and keeps the own point's period terms, which read 3.9 to
 # 4.5% slow at vtune 0.9 V at ss, -40 C, 1.98 V. Its own fit would cost another transient.
 TEMP_ENDS = (("cold", -40.0), ("hot", 85.0))
