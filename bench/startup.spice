@@ -37,6 +37,7 @@ foreach code 0 31
   tran 40p $&t_stop
   let swing = v(xporvex.outp) - v(xporvex.outn)
   source bench/startup.ngs
+  destroy all
   echo "code $code: t90 $t90 ns, swing $swing_pp V"
   if $t90 > $t90_worst
     set t90_worst = $t90

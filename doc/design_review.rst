@@ -186,8 +186,8 @@ notes and ran more cases through ``signoff sim``, added items 15 to 19.
        running (tt, code 16), so the load gates saw vdd plus 0.18 V and the drains on vbp_ota
        conducted to the substrate.
      - medium
-     - en_buf falls through a weak W=0.42 L=8 device while XOFFVBP holds VBP, so VBP stays above
-       -6 mV.
+     - When en falls, en_buf is joined to vbp_ota while XOFFVBP takes both to vss, so the
+       capacitance cannot drive VBP below vss (row 21).
      - enable_fall row on the supply bench at every corner, and the case enable_fall_below
    * - 20
      - With ``en`` high from power-up the filter bypass never closed, so the search ended on
@@ -195,3 +195,9 @@ notes and ran more cases through ``signoff sim``, added items 15 to 19.
      - high
      - A bias-timed hold and ramp closes the bypass at power-on and every ``en`` rise.
      - powerup bench, every corner
+   * - 21
+     - Re-enables after 4 to 30 ns ``en`` lows took up to 61.9 ns to start (ss_hot): en_buf had
+       not fallen, so VBP's kick was small.
+     - high
+     - en_buf's pull-down returns to vbp_ota, resetting fast without pushing VBP below vss.
+     - restart benches, every corner

@@ -35,7 +35,7 @@ set sizes {
     eninvp     1      0.15   1    1
     eninvn     0.5    0.15   1    1
     enbufp     2      0.15   1    1
-    enbufn     0.42   8      1    1
+    enbufn     1      0.15   1    1
     off        1      0.15   1    1
     rdelay     0.35   214    -    1
     cdelay     3.7    3.7    -    1
@@ -355,7 +355,7 @@ place_row 2 $left "" $right \
           [list mos OFFVBP nfet $W(off) $L(off) {vbp_ota en_b vss vss} 1] \
           [list mos OFFGATE nfet $W(offgate) $L(offgate) {gate_ref en_b vss vss} 1] \
           [list mos ENINVN nfet $W(eninvn) $L(eninvn) {en_b en vss vss} 1] \
-          [list mos ENBUFN nfet $W(enbufn) $L(enbufn) {en_buf en_b vss vss} 1]] \
+          [list mos ENBUFN nfet $W(enbufn) $L(enbufn) {en_buf en_b vbp_ota vss} 1]] \
         [units 0 $N(swtop) "mos SWTOP@ nlvt $W(swtop) $L(swtop) {gate_ref gate_ref vref vss} 1"] \
         [units 0 $N(swfol) "mos SWFOL@ nlvt $W(swfol) $L(swfol) {swing gate_ref follow vss} 1"]]
 

@@ -134,9 +134,12 @@ XOUTDOWN vbp_ota mirror_low vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0
 * COMPENSATION
 * The dominant pole is on vbp_ota, so a loop broken between vbp_ota and vbp keeps it.
 * Most of the capacitance returns to en_buf, which kicks VBP to about 0.7 vdd against the
-* gate load of the loads when en rises. en_buf falls slowly, so the same capacitance cannot
-* drive VBP below vss when en falls.
-* The core then starts at once on a clamped swing while the OTA brings VBP down.
+* gate load of the loads when en rises. The core then starts at once on a clamped swing while
+* the OTA brings VBP down.
+* When en falls, XENBUFN joins en_buf to vbp_ota, so the capacitance's plates meet and cannot
+* drive VBP below vss, while XOFFVBP takes both to vss (en_buf is under 0.4 V 2 ns after en
+* begins to fall at ss_hot). A rise of en then kicks VBP from nearly the same state, however
+* short the low before it.
 XCOMPSUPPLY vbp_ota en_buf sky130_fd_pr__cap_mim_m3_1 W=13.5 L=13.5 $ unity gain at least 41 MHz at codes 0 and 31
 XCOMPGROUND vbp_ota vss sky130_fd_pr__cap_mim_m3_1 W=4.5 L=4.5
 
@@ -144,7 +147,7 @@ XCOMPGROUND vbp_ota vss sky130_fd_pr__cap_mim_m3_1 W=4.5 L=4.5
 XENINVP en_b en vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XENINVN en_b en vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XENBUFP en_buf en_b vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XENBUFN en_buf en_b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak, en_buf falls over tens of ns while XOFFVBP holds VBP
+XENBUFN en_buf en_b vbp_ota vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ to vbp_ota, not vss, so its fall cannot push VBP below vss; as strong as XOFFVBP
 XOFFTAIL itail en_b vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XOFFSWING iswing en_b vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XOFFVBP vbp_ota en_b vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

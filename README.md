@@ -26,42 +26,52 @@ SystemVerilog calibrates the code against a 25 MHz reference, so no coarse-tune 
 
 The core and the DAC are drawn, and every whole-circuit figure below is simulated with both
 extracted, the V-to-I converter, buffer and prescaler on the schematic. The figures are from a
-clean clone's `.ci/run` (`make test`) on fb34bde: `signoff run` on `signoff/porvex.toml` at the
+clean clone's `.ci/run` (`make test`) on be5154e: `signoff run` on `signoff/porvex.toml` at the
 five locked corners, with the code steps, the duty and the spread under 12 fixed-seed mismatch
 samples, on `signoff/porvex_crossings.toml` at four crossings of process, passives, supply and
-temperature, and on the two drawn blocks' configurations. Every row of the specification is met.
+temperature, and on the two drawn blocks' configurations. Four rows are from `signoff sim` runs
+at the five corners on the circuit of this revision, whose enable buffer's pull-down now returns
+to vbp_ota: start-up from standby and from a re-enable (startup and restart benches), the supply
+step and VBP after `en` falls (supply bench). The duty-correction loop's figure at tt is from a
+`signoff sim` run of the duty_loop bench at code 13, the tune bench's nearest code at tt, after
+be5154e. Every row of the specification is met, from standby, from power-up with `en` high and on
+a re-enable after an `en` low of 2 to 100 ns while running.
 `signoff/porvex.toml` ends SIGNOFF OPEN, because four of the project's own rows of the third cut
 are missed and stand in `signoff/pending` with their best figures and attempts. The datasheet,
 `doc/datasheet.md`, gives each figure with its corner, source and bench.
 
 | Row | Limit | Typical (tt) | Worst, with corner | Source |
 |---|---|---|---|---|
-| First search decision, margin | at least 0% | 8.3% | 8.3%, tt | extracted core and DAC, top bench |
-| Start-up to 90% of swing, codes 0 and 31 | at most 50 ns | 37.3 ns | 37.3 ns, tt | extracted core and DAC, startup bench |
+| First search decision, margin | at least 0% | 8.6% | 8.0%, ss_hot | extracted core and DAC, top bench |
+| Start-up to 90% of swing, codes 0 and 31 | at most 50 ns | 36.9 ns | 36.9 ns, tt | extracted core and DAC, startup bench, this revision |
+| Start-up after a re-enable from running, `en` low 2 to 100 ns, code 0, own row | at most 50 ns | 34.1 ns (14 ns low) | 38.1 ns, ss_hot, 14 ns low | extracted core and DAC, restart_code0 bench, this revision |
+| Start-up after a re-enable from running, `en` low 2 to 100 ns, code 31, own row | at most 50 ns | 42.8 ns (8 ns low) | 42.8 ns, tt, 8 ns low | extracted core and DAC, restart_code31 bench, this revision |
 | Start-up, drawn core alone extracted | at most 50 ns | 34.1 ns | 34.1 ns, tt | extracted core, startup bench of porvex_core |
 | Start-up, drawn DAC alone extracted | at most 50 ns | 25.6 ns | 33.8 ns, ss_hot | extracted DAC, startup bench of porvex_dac |
-| Fine tune above f at 0.9 V | at least 12% | 27.7% | 22.7%, ss_cold | extracted, tune bench |
-| Fine tune below f at 0.9 V | at least 12% | 20.3% | 19.4%, ff_hot | extracted, tune bench |
-| Duty cycle at the nearest code | 45 to 55% | 50.0% | 49.96 to 50.54% | extracted, tune bench |
-| Single-period duty at the nearest code, own rows | 45 to 55% | 49.91 to 50.09% | 49.85% (ff_hot) to 50.55% (ss_hot) | extracted, tune bench |
-| Duty under mismatch, mean ± 3 sigma | 45 to 55% | | 47.8 to 52.5%, tt | extracted, steps bench, 12 samples |
-| Smallest code step, 12 samples | at least 1% | | 1.62%, tt sample 12 | extracted, steps bench |
-| Largest code step, 12 samples | at most 4% | | 3.80%, tt sample 4 | extracted, steps bench |
-| f(0) at vtune 0.9 V, own row | at most 463 MHz | 337.4 MHz | 412.0 MHz, ff_hot | extracted, tune and ends benches |
-| f(31) at vtune 0.9 V, own row | at least 540 MHz | 721.9 MHz | 575.3 MHz, ss_cold | extracted, tune and ends benches |
+| Fine tune above f at 0.9 V | at least 12% | 28.4% | 23.3%, ss_cold | extracted, tune bench |
+| Fine tune below f at 0.9 V | at least 12% | 20.2% | 19.4%, ff_hot | extracted, tune bench |
+| Duty cycle at the nearest code | 45 to 55% | 50.0% | 49.96 to 50.53% | extracted, tune bench |
+| Single-period duty at the nearest code, own rows | 45 to 55% | 49.89 to 50.04% | 49.86% (ff_hot) to 50.54% (ss_hot) | extracted, tune bench |
+| Duty under mismatch, mean ± 3 sigma | 45 to 55% | | 47.1 to 52.2%, tt | extracted, steps bench, 12 samples |
+| Smallest code step, 12 samples | at least 1% | | 1.59%, tt sample 1 | extracted, steps bench |
+| Largest code step, 12 samples | at most 4% | | 3.71%, tt sample 8 | extracted, steps bench |
+| f(0) at vtune 0.9 V, own row | at most 463 MHz | 339.5 MHz | 413.2 MHz, ff_hot | extracted, tune and ends benches |
+| f(31) at vtune 0.9 V, own row | at least 540 MHz | 724.0 MHz | 597.4 MHz, ss_cold | extracted, tune and ends benches |
 | Supply power at 500 MHz | at most 3 mW (stretch 1.5) | 1.42 mW | tt only | extracted, power bench |
 | Replica loop phase margin | at least 45 deg | 59.3 deg | 58.7 deg, ff_cold | extracted, replica bench |
-| Duty-correction loop phase margin, own row | at least 45 deg | 84.6 deg | 66.5 deg, ss_cold | extracted core and DAC, duty_loop bench |
-| Tail current against supply ripple at 10 MHz, own row | at most 50 %/V | 28.8 %/V | 54.8 %/V, ss_cold, missed | extracted, ripple bench |
-| Tail current against supply ripple at 30 MHz, own row | at most 50 %/V | 44.0 %/V | 65.0 %/V, ss_cold, missed | extracted, ripple bench |
-| Largest single-period departure after a 20 mV supply step, own row | at most 1% | 1.24% | 2.21%, ff_hot, missed | extracted, supply bench |
-| VBP after `en` falls from running, own row | at least -50 mV | -4.7 mV | -5.7 mV, ff_cold | extracted, supply bench |
-| f(31) at ss_cold, mean - 3 sigma, own row | at least 500 MHz | | 415.1 MHz, missed | extracted, spread_high bench, 12 samples |
-| f(0) at ff_hot, mean + 3 sigma, own row | at most 500 MHz | | 465.4 MHz | extracted, spread_low bench, 12 samples |
-| Calibrated frequency, distance from 500 MHz | at most 8% (stretch 5%) | 3.38% | 3.79%, ss_cold | model, model bench |
+| Duty-correction loop phase margin, own row | at least 45 deg | 77.9 deg (code 13) | 66.6 deg, ss_cold | extracted core and DAC, duty_loop bench |
+| Tail current against supply ripple at 10 MHz, own row | at most 50 %/V | 28.9 %/V | 54.9 %/V, ss_cold, missed | extracted, ripple bench |
+| Tail current against supply ripple at 30 MHz, own row | at most 50 %/V | 43.8 %/V | 64.8 %/V, ss_cold, missed | extracted, ripple bench |
+| Largest single-period departure after a 20 mV supply step, own row | at most 1% | 2.81% | 3.60%, ff_cold, missed | extracted, supply bench, this revision |
+| VBP after `en` falls from running, own row | at least -50 mV | +0.11 mV | +0.06 mV, ff_cold | extracted, supply bench, this revision |
+| f(31) at ss_cold, mean - 3 sigma, own row | at least 500 MHz | | 423.3 MHz, missed | extracted, spread_high bench, 12 samples |
+| f(0) at ff_hot, mean + 3 sigma, own row | at most 500 MHz | | 472.3 MHz | extracted, spread_low bench, 12 samples |
+| Calibrated frequency, distance from 500 MHz | at most 8% (stretch 5%) | 3.49% | 3.49%, tt | model, model bench |
+| Search from power-up with `en` high, clock after `done`, distance from 500 MHz, own row | at most 8% | 3.82% (code 12, 480.9 MHz) | tt only in CI; `make powerup` runs the other corners, not run on this revision | extracted core and DAC, logic in d_cosim, powerup bench |
+| Tail current from power-up with `en` high, departure from a settled copy, own row | at most 0.5% | 0.13% | 0.16%, ff_cold | extracted DAC, powerup_tail bench |
 | Done after the first reference edge | at most 2.5 us | 2.28 us | 2.28 us, every corner | model, model bench |
-| Model against transistors | at most 2% | 1.14% | 1.52%, ss_hot | model and extracted core and DAC, model bench |
-| Model against transistors at the other temperature end, own row | at most 2% | 1.26% | 1.70%, ss_hot | model and extracted core and DAC, model bench |
+| Model against transistors | at most 2% | 0.71% | 1.97%, ss_cold | model and extracted core and DAC, model bench |
+| Model against transistors at the other temperature end, own row | at most 2% | 0.66% | 1.16%, ss_hot | model and extracted core and DAC, model bench |
 | Logic bench failures | 0 | 0 | | RTL in Icarus, logic bench |
 | Unknown outputs after reset | 0 | 0 | | RTL in Icarus, reset bench |
 | Setup slack at 170 MHz, slow and fast, 5% derate | at least 0 | | 0.60 ns, slow | routed logic, flow bench |
@@ -69,7 +79,7 @@ are missed and stand in `signoff/pending` with their best figures and attempts. 
 | Hold slack, slow and fast, 5% derate | at least 0 | | 0.15 ns, fast | routed logic, flow bench |
 | Detailed-route violations | 0 | | 0 | routed logic, flow bench |
 
-The code nearest 500 MHz at vtune 0.9 V is 14 at tt, 24 at ss_cold, 19 at ss_hot, 8 at ff_cold
+The code nearest 500 MHz at vtune 0.9 V is 13 at tt, 22 at ss_cold, 18 at ss_hot, 8 at ff_cold
 and 6 at ff_hot.
 
 At the crossings (ends bench, extracted) f(0) is at most 384.9 MHz (ff, 1.62 V, 85 C) and f(31) at least
@@ -77,26 +87,27 @@ At the crossings (ends bench, extracted) f(0) is at most 384.9 MHz (ff, 1.62 V, 
 cut, outside CI, and every row held there (`doc/design_notes.md`). They were not run again on
 this revision.
 
-Untrimmed, the frequency under mismatch at tt has a sigma of 5.4% at code 0, 6.9% at code 16
-and 7.3% at code 31 (steps bench, 12 samples, extracted). At ss_cold the mean of f(31) is
-588.9 MHz with a sigma of 9.8% (spread_high bench), so the code range covers only 1.5 sigma there,
-and one of the 12 samples stays under 500 MHz at code 31 (483 MHz). At ff_hot the mean of f(0) is
-414.4 MHz with a sigma of 4.1% (spread_low bench), 5.0 sigma below 500 MHz. A split of the samples
+Untrimmed, the frequency under mismatch at tt has a sigma of 6.0% at code 0, 7.8% at code 16
+and 8.2% at code 31 (steps bench, 12 samples, extracted). At ss_cold the mean of f(31) is
+618.9 MHz with a sigma of 10.5% (spread_high bench), so the code range covers only 1.8 sigma there,
+and the slowest of the 12 samples runs at 507.5 MHz at code 31. At ff_hot the mean of f(0) is
+414.8 MHz with a sigma of 4.6% (spread_low bench), 4.4 sigma below 500 MHz. A split of the samples
 by device group put most of the spread on the two replica load units; eight units cut it but
 stopped the extracted core at its fastest point (`doc/design_notes.md`, Third cut).
 
 The period jitter of `clk_out` is an estimate from noise analyses, because ngspice has no periodic
-noise analysis and its devices make no noise in a transient. At tt, code 16, it is 19.1 ps rms
-(jitter bench, extracted core and DAC): 2.8 ps from the tail sinks' current noise over a half
-period, 18.8 ps from the noise at the pair's switching threshold over the ramp's slope, and 2.2 ps
+noise analysis and its devices make no noise in a transient. At tt, code 16, it is 19.0 ps rms
+(jitter bench, extracted core and DAC): 2.7 ps from the tail sinks' current noise over a half
+period, 18.7 ps from the noise at the pair's switching threshold over the ramp's slope, and 2.2 ps
 from the buffer's edge. The stretch target of 2 ps is missed by the threshold term, which weighs slow
 noise on the swing (from 1 MHz upward) up to 16 times, as a change of period. The same bench, run once
 outside CI at the other corners (`signoff sim signoff/porvex.toml jitter --corner
-ss_cold,ss_hot,ff_cold,ff_hot` on this revision's circuit), estimates 17.8 ps at ss_cold, 23.9 ps
+ss_cold,ss_hot,ff_cold,ff_hot` on the circuit of fb34bde, before the bias filter's bypass was
+timed from the bias), estimates 17.8 ps at ss_cold, 23.9 ps
 at ss_hot, 13.7 ps at ff_cold and 24.2 ps at ff_hot, again mostly the threshold term. The method
 is in `doc/design_notes.md`, and the threshold term is not split by device yet.
 
-`make soak TABLES_FROM=build/signoff/porvex`, on the model tables of that CI run, calibrated the
+`make soak TABLES_FROM=build/signoff/porvex`, on the model tables of the CI run of fb34bde, calibrated the
 model 1,000 times at each of the tt, ss_cold and ff_hot tables over temperature ramps between -40
 and 85 C. No run failed, and the largest distance from 500 MHz was 5.20% (ff_hot table). With the
 temperature ends in each table, the ss_cold table above 75 C picks codes 17 and 18 (the ss_hot
@@ -189,9 +200,10 @@ While `en` is low every block is switched off, VBP is held at vss, the clock is 
 the source srcp is held at vdd, so every start begins with the same half period. When `en` rises
 most of the compensation capacitance, which returns to a buffered copy of `en`, kicks VBP up,
 and the core starts on a clamped swing as soon as its tail current arrives. The OTA's 30 uA tail slews VBP down to its
-settled value in time at every corner. When `en` falls, the buffered copy of `en` falls over some
-tens of ns through a weak pull-down while VBP is held at vss, so the same capacitance cannot drive
-VBP below vss.
+settled value in time at every corner. When `en` falls, the buffered copy of `en` is pulled down
+onto vbp_ota, not vss, so the capacitance's two plates meet and cannot drive VBP below vss, while
+VBP is pulled to vss. Both plates are back near vss within a few ns, so a re-enable after a short
+low kicks VBP as a start from standby does.
 
 The bias source's own capacitance to vdd puts supply ripple on the ibias pin. The DAC's reference
 mirror therefore takes its gate through about 560 kOhm and a 1.8 pF MIM to vss, a 160 kHz pole.
@@ -207,8 +219,8 @@ after the bias flows with little charge left in the filter.
 Departures from the plan, with their reasons, are kept in `doc/design_notes.md`. The main ones
 of the second cut: the swing reference, the wider pair, 31 base units in the DAC (the largest
 code step is the one from code 0, one unit in the base count), the faster OTA and the buffer's
-correction loop. Those of the third cut: the DAC's gate filter with its start-up bypass, the slow
-fall of the enable copy that kicks VBP, and the clamp replica kept at two units.
+correction loop. Those of the third cut: the DAC's gate filter with its start-up bypass, the
+enable copy that kicks VBP and is pulled down onto VBP, and the clamp replica kept at two units.
 
 ## Model and calibration logic
 
@@ -235,16 +247,15 @@ run time, so the model itself holds no simulated number.
 | Run | Circuit | Gives |
 |---|---|---|
 | DC | DAC, core and V-to-I with `en` high, at the own point and at the temperature and supply ends | I_base and each bit's weight (code 0, each bit alone, code 31; at the ends code 16 scales every weight), I_f and dV at vtune 0.5, 0.9 and 1.3 V |
-| first transient | DAC, V-to-I, core and buffer with the clock load, 40 ps step | clk_out at code 0 (vtune 0.5, 0.9 and 1.0 V) and code 31 (0.5, 0.9 and 1.3 V) for a least-squares fit, and at code 8, 0.7 V, which the fit does not use |
+| first transient | DAC, V-to-I, core and buffer with the clock load, 40 ps step | clk_out at code 0 (vtune 0.5, 0.9 and 1.0 V), code 4 (0.6 V), code 16 (0.7 V) and code 31 (0.5, 0.9 and 1.3 V) for a least-squares fit, and at code 8, 0.7 V, which the fit does not use |
 | Icarus | porvex_cal on the model at vtune 0.9 V | calibrated code, `cal_error_pct`, `done_us` |
-| second transient | as the first, at the own point and at the temperature end | clk_out at the calibrated code and 0.9 V, and five fit points of the temperature end with the calibrated code beside them |
+| second transient | as the first, at the own point and at the temperature end | clk_out at the calibrated code and 0.9 V, and the fit points but code 31 at 0.9 V at the temperature end, with the calibrated code beside them |
 
 `model_error_pct` is the larger of the two distances between model and transistors at the points
 that the fit does not use at the own point, and `model_far_error_pct` the distance at the
 calibrated code and 0.9 V at the other temperature end, which the own row model_temperature holds
-at 2%. `fit_error_pct` is the largest period residual at the six fit points,
-printed so that the model's reach at the ends of the ranges stays on record (at most 0.77%, at
-ff_hot, in the CI run of fb34bde), and `dac_sum_error_pct` compares the sum of the bits' weights with
+at 2%. `fit_error_pct` is the largest period residual at the eight fit points,
+printed so that the model's reach at the ends of the ranges stays on record (at most 1.08%, at ss_cold, in the CI run of be5154e), and `dac_sum_error_pct` compares the sum of the bits' weights with
 the current at code 31.
 
 porvex_cal holds these registers:
@@ -287,7 +298,7 @@ simulates both blocks extracted.
 
 | Block | Area | Drawn as |
 |---|---|---|
-| porvex_core | 7408 um2 | rows of C_T halves, tail sinks, pair, clamps, loads and resistors; the pair interdigitated N P N P N P, P N P N P N about one axis with a dummy at each end; each side's load, clamp and tail units in mirrored columns; the two C_T halves mirrored; the replica split beside both ends of the core columns; the OTA on the left, the swing reference and enable on the right |
+| porvex_core | 6978 um2 | rows of C_T halves, tail sinks, pair, clamps, loads and resistors; the pair interdigitated N P N P N P, P N P N P N about one axis with a dummy at each end; each side's load, clamp and tail units in mirrored columns; the two C_T halves mirrored; the replica split beside both ends of the core columns; the OTA on the left, the swing reference and enable on the right |
 | porvex_dac | 10440 um2 | one array of 15 x 8 unit slots in a ring of dummy units, each group point-symmetric about the centre (the single bit-0 unit and the odd base unit in the two centre slots), each steering switch sharing diffusion with its unit, the code gates, enable and input mirror along the bottom edge, and right of the array the gate filter's MIM and resistor, the bypass switch beside the resistor, and the bypass timer's devices and its two MIMs |
 
 ![Core layout](doc/porvex_core_layout.png)
@@ -309,6 +320,7 @@ behind a pi of 10 fF, 90 Ohm and 10 fF.
 |---|---|---|
 | top | whole circuit, logic in d_cosim, 0.55 us from `en` low through the first decision | `decision_margin_pct`, `f_window_mhz`, `bit4_kept`, `decision_taken`, `prescaler_rises` |
 | startup | whole circuit, codes 0 and 31 each from standby, 130 ns after `en` | `t90_ns`, `swing_mv` |
+| restart_code0, restart_code31 | whole circuit at code 0 or 31, `en` rising from standby, then falling for 2, 4, 8, 14, 30 and 100 ns in turn, each low 100 ns after the rise before it, in one transient | `t90_ns`, the latest start of the six re-enables, each from its own rise over the 100 ns after it |
 | powerup | whole circuit, logic in d_cosim, vdd, the bias and `en` rising together over 50 ns, `rst_n` released 50 ns later, `ref_clk` from 150 ns, through the whole search and 100 ns after `done`, beside a copy of the DAC on its own supply settled from the DC point and fed the same code lines | `cal_error_pct`, the clock's distance from 500 MHz over 100 ns from 20 ns after `done`, and `tail_error_pct`, the largest departure of the tail current from the copy's, averaged over each reference period from the first counting window on, with `f_cal_mhz`, `cal_code` and `done_us` |
 | tune | whole circuit, codes 0 and 31, the code nearest 500 MHz at vtune 0.9 V, then vtune 0.5 and 1.3 V there, prescaler stopped as after calibration | `above_pct`, `below_pct`, `duty_pct`, `duty_min_pct`, `duty_max_pct`, `f_code0_mhz`, `f_code31_mhz` |
 | steps | DAC, V-to-I and core, loaded by the buffer, all 32 codes in one transient (30 ns a code), 12 mismatch samples at tt | `min_step_pct`, `max_step_pct`, `duty_pct` at the code nearest 500 MHz, `f_code0_mhz`, `f_code16_mhz`, `f_code31_mhz` |
@@ -351,12 +363,14 @@ at 90% or more of the swing over the last 30 ns, and a core with fewer than six 
 middle in those 30 ns has not started (t90 is then the whole run).
 
 The measurements are ngspice control scripts beside the decks (`frequency.ngs`, `nearest.ngs`,
-`tune_range.ngs`, `steps.ngs`, `decision.ngs`, `startup.ngs`, `loop_gain.ngs`). Each has cases in
+`tune_range.ngs`, `steps.ngs`, `decision.ngs`, `startup.ngs`, `restart.ngs`, `loop_gain.ngs`). Each has cases in
 `tests/cases` that run it on a stand-in with a known answer, in both orders wherever it picks a
 worst or a nearest. The frequency, decision and loop-gain scripts also run on a missing input,
 which must fail. The frequency script reports a stopped or too slow clock as 0 MHz, the decision
 script a dead prescaler, a prescaler dividing by two and a search that never starts as -100%, the
-start-up script a core that stops after a few edges as not started, and the loop-gain script a
+start-up script a core that stops after a few edges as not started, the restart script a stand-in
+that stops at the first fall of `en` as not started (100 ns) and one that ramps for 60 ns after
+every re-enable at 55 ns, and the loop-gain script a
 loop with positive feedback or no gain as 0 deg, so the rows fail on them. The code search and
 the tune range take their frequencies from the frequency script, and have no missing-input case
 of their own. The replica loop gain is taken by Middlebrook's double injection at VBP,

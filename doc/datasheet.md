@@ -14,7 +14,7 @@ next enable.
 | vdd, vss | supply | 1.62 to 1.98 V | single supply |
 | ibias | input | 20 uA into the pin | bias reference |
 | ref_clk | input | CMOS | 25 MHz reference |
-| en | input | CMOS | enable, asynchronous; a rise starts a search |
+| en | input | CMOS | enable, asynchronous; a rise starts a search; may be high from power-up, and the search then runs once `rst_n` is released; after a low of 2 to 100 ns while running, the core reaches 90% of its swing within 43 ns of the rise at every corner (restart benches) |
 | rst_n | input | CMOS | logic reset, asynchronous, active low; sets the code to 10000 |
 | vtune | input | 0.5 to 1.3 V | fine tune; a higher voltage gives a lower frequency |
 | clk_out | output | CMOS | clock, held low while `en` is low |
@@ -34,9 +34,12 @@ next enable.
 
 ## Characteristics
 
-Every figure is from a clean clone's `.ci/run` (`make test`) on fb34bde: `signoff run
+Every figure is from a clean clone's `.ci/run` (`make test`) on be5154e: `signoff run
 signoff/porvex.toml` at the five corners below, the code steps, the duty and the untrimmed spread
-under 12 fixed-seed mismatch samples (at tt, or at ss_cold and ff_hot for the spread rows). Rows
+under 12 fixed-seed mismatch samples (at tt, or at ss_cold and ff_hot for the spread rows). The
+exceptions are marked: the start-up, re-enable and supply bench rows come from `signoff sim` runs at
+the five corners on the circuit of the revision after be5154e, whose enable buffer's pull-down
+returns to VBP, and the duty-correction loop's figure at tt from a `signoff sim` run at code 13. Rows
 marked missed are the project's own rows of the third cut, listed in `signoff/pending`.
 Transistor figures are simulated with the core and the DAC extracted from their layouts and the
 V-to-I converter, buffer and prescaler as schematics; sign-off labels such a mixed run
@@ -53,35 +56,39 @@ blocks.
 
 | Parameter | Limit | Typical (tt) | Worst, with corner | Source | Bench |
 |---|---|---|---|---|---|
-| Calibrated frequency, distance from 500 MHz, vtune 0.9 V | at most 8% (stretch 5%) | 3.38% | 3.79%, ss_cold | model | model |
+| Calibrated frequency, distance from 500 MHz, vtune 0.9 V | at most 8% (stretch 5%) | 3.49% | 3.49%, tt | model | model |
 | Done after the first reference edge | at most 2.5 us | 2.28 us | 2.28 us, every corner | model | model |
-| Model against transistors, same code and fine tune | at most 2% | 1.14% | 1.52%, ss_hot | model and extracted layout | model |
-| Model against transistors at the other temperature end (own row) | at most 2% | 1.26% | 1.70%, ss_hot | model and extracted layout | model |
-| Start-up to 90% of swing, codes 0 and 31 | at most 50 ns | 37.3 ns | 37.3 ns, tt | extracted layout | startup |
+| Model against transistors, same code and fine tune | at most 2% | 0.71% | 1.97%, ss_cold | model and extracted layout | model |
+| Model against transistors at the other temperature end (own row) | at most 2% | 0.66% | 1.16%, ss_hot | model and extracted layout | model |
+| Start-up to 90% of swing, codes 0 and 31 | at most 50 ns | 36.9 ns | 36.9 ns, tt | extracted layout | startup (revision after be5154e) |
+| Start-up after an `en` low of 2 to 100 ns while running, code 0 (own row) | at most 50 ns | 34.1 ns | 38.1 ns, ss_hot, 14 ns low | extracted layout | restart_code0 (revision after be5154e) |
+| Start-up after an `en` low of 2 to 100 ns while running, code 31 (own row) | at most 50 ns | 42.8 ns | 42.8 ns, tt, 8 ns low | extracted layout | restart_code31 (revision after be5154e) |
 | Start-up, drawn core alone extracted | at most 50 ns | 34.1 ns | 34.1 ns, tt | extracted layout | startup of `signoff/porvex_core.toml` |
 | Start-up, drawn DAC alone extracted | at most 50 ns | 25.6 ns | 33.8 ns, ss_hot | extracted layout | startup of `signoff/porvex_dac.toml` |
-| Fine tune above f at 0.9 V, code nearest 500 MHz | at least 12% | 27.7% | 22.7%, ss_cold | extracted layout | tune |
-| Fine tune below f at 0.9 V, code nearest 500 MHz | at least 12% | 20.3% | 19.4%, ff_hot | extracted layout | tune |
+| Fine tune above f at 0.9 V, code nearest 500 MHz | at least 12% | 28.4% | 23.3%, ss_cold | extracted layout | tune |
+| Fine tune below f at 0.9 V, code nearest 500 MHz | at least 12% | 20.2% | 19.4%, ff_hot | extracted layout | tune |
 | Duty cycle, code nearest 500 MHz | 45 to 55% | 50.0% | 50.5%, ss_hot | extracted layout | tune |
-| Single-period duty, code nearest 500 MHz (own rows) | 45 to 55% | 49.91 to 50.09% | 49.85%, ff_hot, and 50.55%, ss_hot | extracted layout | tune |
-| Duty cycle under mismatch, mean ± 3 sigma | 45 to 55% | 47.8 to 52.5% | tt only | extracted layout | steps, 12 samples |
-| Duty-correction loop phase margin (own row) | at least 45 deg | 84.6 deg | 66.5 deg, ss_cold | extracted core and DAC | duty_loop |
-| Smallest code step, untrimmed | at least 1% | 1.62% | tt only | extracted layout | steps, 12 samples |
-| Largest code step, untrimmed | at most 4% | 3.80% | tt only | extracted layout | steps, 12 samples |
+| Single-period duty, code nearest 500 MHz (own rows) | 45 to 55% | 49.89 to 50.04% | 49.86%, ff_hot, and 50.54%, ss_hot | extracted layout | tune |
+| Duty cycle under mismatch, mean ± 3 sigma | 45 to 55% | 47.1 to 52.2% | tt only | extracted layout | steps, 12 samples |
+| Duty-correction loop phase margin (own row) | at least 45 deg | 77.9 deg, code 13 (`signoff sim`) | 66.6 deg, ss_cold | extracted core and DAC | duty_loop |
+| Smallest code step, untrimmed | at least 1% | 1.59% | tt only | extracted layout | steps, 12 samples |
+| Largest code step, untrimmed | at most 4% | 3.71% | tt only | extracted layout | steps, 12 samples |
 | Supply power at 500 MHz | at most 3 mW (stretch 1.5 mW) | 1.42 mW | tt only | extracted layout | power |
 | Clamp replica loop phase margin | at least 45 deg | 59.3 deg | 58.7 deg, ff_cold | extracted layout | replica |
-| First search decision, margin | at least 0% | 8.3% | 8.3%, tt | extracted layout, logic in d_cosim | top |
-| f at code 0, vtune 0.9 V (own row) | at most 463 MHz | 337.4 MHz | 412.0 MHz, ff_hot | extracted layout | tune |
-| f at code 31, vtune 0.9 V (own row) | at least 540 MHz | 721.9 MHz | 575.3 MHz, ss_cold | extracted layout | tune |
+| First search decision, margin | at least 0% | 8.6% | 8.0%, ss_hot | extracted layout, logic in d_cosim | top |
+| Search from power-up with `en` high, clock after `done`, distance from 500 MHz (own row) | at most 8% | 3.82%, code 12 | tt only (other corners by `make powerup`, not run on this revision) | extracted layout, logic in d_cosim | powerup |
+| Tail current from power-up with `en` high, departure from a settled copy (own row) | at most 0.5% | 0.13% | 0.16%, ff_cold | extracted layout | powerup_tail |
+| f at code 0, vtune 0.9 V (own row) | at most 463 MHz | 339.5 MHz | 413.2 MHz, ff_hot | extracted layout | tune |
+| f at code 31, vtune 0.9 V (own row) | at least 540 MHz | 724.0 MHz | 597.4 MHz, ss_cold | extracted layout | tune |
 | f at code 0, crossings (own row) | at most 463 MHz | | 384.9 MHz, ff, 1.62 V, 85 C | extracted layout | ends of `signoff/porvex_crossings.toml` |
 | f at code 31, crossings (own row) | at least 540 MHz | | 644.8 MHz, ss, 1.98 V, -40 C | extracted layout | ends of `signoff/porvex_crossings.toml` |
-| f at code 31, ss_cold, mean - 3 sigma (own row) | at least 500 MHz | | 415.1 MHz, missed | extracted layout | spread_high, 12 samples |
-| f at code 0, ff_hot, mean + 3 sigma (own row) | at most 500 MHz | | 465.4 MHz | extracted layout | spread_low, 12 samples |
-| Tail current against supply ripple, 10 MHz, code 16 (own row) | at most 50 %/V | 28.8 %/V | 54.8 %/V, ss_cold, missed | extracted layout | ripple |
-| Tail current against supply ripple, 30 MHz, code 16 (own row) | at most 50 %/V | 44.0 %/V | 65.0 %/V, ss_cold, missed | extracted layout | ripple |
-| Largest single-period departure after a 20 mV supply step, code 16 (own row) | at most 1% | 1.24% | 2.21%, ff_hot, missed | extracted layout | supply |
-| VBP after `en` falls from running (own row) | at least -50 mV | -4.7 mV | -5.7 mV, ff_cold | extracted layout | supply |
-| Period jitter, rms, code 16, estimate from noise analyses (stretch own row at tt) | 2 ps | 19.1 ps | 24.2 ps, ff_hot (other corners run once outside CI) | extracted core and DAC, estimate | jitter |
+| f at code 31, ss_cold, mean - 3 sigma (own row) | at least 500 MHz | | 423.3 MHz, missed | extracted layout | spread_high, 12 samples |
+| f at code 0, ff_hot, mean + 3 sigma (own row) | at most 500 MHz | | 472.3 MHz | extracted layout | spread_low, 12 samples |
+| Tail current against supply ripple, 10 MHz, code 16 (own row) | at most 50 %/V | 28.9 %/V | 54.9 %/V, ss_cold, missed | extracted layout | ripple |
+| Tail current against supply ripple, 30 MHz, code 16 (own row) | at most 50 %/V | 43.8 %/V | 64.8 %/V, ss_cold, missed | extracted layout | ripple |
+| Largest single-period departure after a 20 mV supply step, code 16 (own row) | at most 1% | 2.81% | 3.60%, ff_cold, missed | extracted layout | supply (revision after be5154e) |
+| VBP after `en` falls from running (own row) | at least -50 mV | +0.11 mV | +0.06 mV, ff_cold | extracted layout | supply (revision after be5154e) |
+| Period jitter, rms, code 16, estimate from noise analyses (stretch own row at tt) | 2 ps | 19.0 ps | 24.2 ps, ff_hot (other corners run once outside CI on fb34bde) | extracted core and DAC, estimate | jitter |
 | Logic bench failures | 0 | 0 | | RTL, Icarus | logic |
 | Unknown outputs after reset | 0 | 0 | | RTL, Icarus | reset |
 | Setup slack at 170 MHz, 5% derate | at least 0 | | 0.60 ns, slow corner | routed logic, OpenROAD | flow |
@@ -89,22 +96,22 @@ blocks.
 | Hold slack, 5% derate | at least 0 | | 0.15 ns, fast corner | routed logic, OpenROAD | flow |
 | Detailed-route violations | 0 | | 0 | routed logic, OpenROAD | flow |
 
-The code nearest 500 MHz at vtune 0.9 V is 14 at tt, 24 at ss_cold, 19 at ss_hot, 8 at ff_cold
-and 6 at ff_hot (tune bench). The search on the model ends on code 12 at tt, 22 at ss_cold, 18 at ss_hot, 7 at ff_cold and 5 at ff_hot (model bench),
+The code nearest 500 MHz at vtune 0.9 V is 13 at tt, 22 at ss_cold, 18 at ss_hot, 8 at ff_cold
+and 6 at ff_hot (tune bench). The search on the model ends on code 12 at tt, 21 at ss_cold, 17 at ss_hot, 8 at ff_cold and 5 at ff_hot (model bench),
 because a trial keeps its bit only while the count stays under 40, so it settles on a code below
 500 MHz.
 
-Untrimmed, the frequency under mismatch at tt has a sigma of 5.4% at code 0, 6.9% at code 16 and
-7.3% at code 31 (steps bench, 12 samples). At ss_cold, f(31) has a mean of 588.9 MHz and a sigma of
-9.8%, so the code range covers 1.5 sigma there, and at ff_hot f(0) has a mean of 414.4 MHz and a
-sigma of 4.1%, 5.0 sigma below 500 MHz (spread benches, 12 samples). The fine tune covers at least
+Untrimmed, the frequency under mismatch at tt has a sigma of 6.0% at code 0, 7.8% at code 16 and
+8.2% at code 31 (steps bench, 12 samples). At ss_cold, f(31) has a mean of 618.9 MHz and a sigma of
+10.5%, so the code range covers 1.8 sigma there, and at ff_hot f(0) has a mean of 414.8 MHz and a
+sigma of 4.6%, 4.4 sigma below 500 MHz (spread benches, 12 samples). The fine tune covers at least
 19% each way at every corner, so the loop keeps its range after calibration.
 
 The supply rejection is set by a 160 kHz filter on the DAC's mirror gate. The tail current moves
-28.8 %/V of supply ripple at 10 MHz and 44.0 %/V at 30 MHz at tt, and 54.8 and 65.0 %/V at
+28.9 %/V of supply ripple at 10 MHz and 43.8 %/V at 30 MHz at tt, and 54.9 and 64.8 %/V at
 ss_cold, where MREF's drain and the PMOS bias line follow vdd (ripple bench). A 20 mV supply step
-moves single periods by up to 1.24% at tt and 2.21% at ff_hot, most of it a lasting shift
-(supply bench).
+110 ns after `en`, while the filter's bypass still holds it shorted, moves single periods by up to
+2.81% at tt and 3.60% at ff_cold (supply bench).
 
 ## Calibration over temperature
 
@@ -132,7 +139,7 @@ that `tools/soak_report.py` writes.
 
 | Block | Area | Source |
 |---|---|---|
-| porvex_core | 7408 um2 | drawn layout, `signoff run signoff/porvex_core.toml` |
+| porvex_core | 6978 um2 | drawn layout, `signoff run signoff/porvex_core.toml` |
 | porvex_dac | 10440 um2, of which about 4500 um2 is the strip right of the array that holds the gate filter and its bypass | drawn layout, `signoff run signoff/porvex_dac.toml` |
 | porvex_cal | 1599 um2 of cells in a 3799 um2 core at 35% utilisation | OpenROAD flow on sky130hd, flow bench |
 

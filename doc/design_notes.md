@@ -28,6 +28,19 @@ third cut's entries come first, then the second cut's.
 - **The sensed tail current rings from step to step.** In a transient of the DAC with a 1 ns step,
   i(vtail) alternated by 0.8% from one time point to the next. The powerup_tail bench therefore
   compares averages over each reference period.
+- **A settled start exposed the model's reach at a low swing.** At ss_hot the previous DAC had run
+  1.3 to 1.6% low over the first 600 ns of a start from standby (DAC, core, V-to-I and buffer at
+  code 16 against the DC point's 36.79 uA, scratch transient, extracted), because its bypass let
+  go before the filter had recovered at the weak switch. The model's fit transients had absorbed
+  that. With the hold, the same start is within 0.01% from 200 ns, and code 8 at 0.7 V read 2.29%
+  fast at ss_hot, so model_agreement failed (CI run of ff5e78c). Fitted on codes 0 and 31 alone, the
+  period equation's terms in 1/I and 1/sqrt(I) are split by two currents. Fit sets were compared on
+  scratch settings that are neither fit points nor checks (codes 4, 12, 16, 20 and 24 at 0.5 to
+  1.1 V, every corner, extracted): with codes 4 at 0.6 V and 16 at 0.7 V added the four that remain
+  held out stay within 1.08%, against 1.92% for the old set. Code 16 at 1.3 V alone left code 8 at
+  0.7 V at 2.37% (model bench, ss_hot), and a fifth term in the equation (dV, 1/dV, 1/I and others)
+  did no better on the same settings. The checks then read 0.45 to 1.97%, the worst at ss_cold at
+  the calibrated code (model bench at every corner, extracted), so that row has little margin left.
 - **The whole circuit through a search is a long run.** 2.57 us of the whole circuit with a settled
   DAC copy beside it ran past the sign-off's 30 minute time-out at every corner. The copy added
   about 46% to a run and an 80 ps step saved about 19% (300 ns runs at tt, schematic), but at
@@ -36,6 +49,24 @@ third cut's entries come first, then the second cut's.
   extracted, with six other runs on the machine), so sign-off holds the powerup bench at tt, `make
   powerup` runs every corner, and the tail current is judged at every corner on the DAC alone in
   the powerup_tail bench, as the fault was first shown.
+- **A re-enable after a short `en` low started late.** en_buf fell through a weak W=0.42 L=8
+  device, so that the compensation MIM returned to it could not drive VBP below vss when `en`
+  fell (design review row 19). After an `en` low of 4 to 30 ns en_buf had not yet fallen, so the
+  next rise kicked VBP too little and the core waited for the OTA to slew VBP. The restart benches
+  (core and DAC extracted, before the change) gave t90 56.6 ns at ss_hot, code 0, after a 14 ns
+  low and 61.9 ns at ss_hot, code 31, after an 8 ns low, against 33.5 and 28.0 ns after a 100 ns
+  low. The startup bench starts every case from the DC point with `en` low, so it never saw this.
+  XENBUFN now has its source on vbp_ota, not vss, and is W=1 L=0.15 as XOFFVBP: when `en` falls it
+  joins the MIM's plates, which then cannot push VBP down, while XOFFVBP takes both to vss. The
+  first attempt met the rows: the worst re-enable is 42.8 ns (tt, code 31, 8 ns low) and code 0
+  reaches 38.1 ns (ss_hot, 14 ns low), restart benches at every corner, extracted. VBP after `en`
+  falls went from -5 mV to just above vss (supply bench). The start still depends on the low by
+  up to 9 ns (tt, code 31: 34.0 ns after 100 ns, 42.8 ns after 8 ns). In a scratch probe of that
+  case (tt, code 31, schematic) the DAC's reference line was back to only 1.29 V of 1.8 V at the
+  rise after an 8 ns low, came down more slowly (0.78 V 15 ns after the rise, against 0.52 V from
+  standby), and VBP was still at 1.38 V 30 ns after the rise, against 0.82 V from standby, so the
+  OTA's tail current comes up later. en_delay was also back to only 0.67 V. Neither was changed,
+  because the rows hold with 7 ns to spare.
 
 ## Third cut
 
