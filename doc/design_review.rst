@@ -196,8 +196,8 @@ notes and ran more cases through ``signoff sim``, added items 15 to 19.
      - A bias-timed hold and ramp closes the bypass at power-on and every ``en`` rise.
      - powerup bench, every corner
    * - 21
-     - Re-enables after 4 to 30 ns ``en`` lows took up to 61.9 ns to start (ss_hot): en_buf had
-       not fallen, so VBP's kick was small.
+     - After 4 to 30 ns ``en`` lows, restarts took up to 61.9 ns (ss_hot): en_buf had not
+       fallen, so VBP's kick was small.
      - high
-     - en_buf's pull-down returns to vbp_ota, resetting fast without pushing VBP below vss.
+     - en_buf now pulls down onto vbp_ota, never below vss.
      - restart benches, every corner

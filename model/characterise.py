@@ -151,7 +151,13 @@ def dc_run(corner):
 # TRANSIENT RUN
 # The clock at the flop pins, a setting each 70 ns, through the benches' frequency script.
 # Each entry of runs is a point at the corner's supply and its settings, one transient a point.
+# Each transient opens with its first setting once more and drops that reading: 70 ns after en
+# the clock still ran 1.0% fast at ss_cold at code 0, vtune 0.5 V, and 1.2% fast at code 22,
+# vtune 0.9 V, against the same setting read two to four times more in the same transient, which
+# agreed within 0.13% (scratch transients, extracted). The calibrated code's check is such a
+# first setting.
 def frequencies(corner, name, runs):
+    runs = [(point, [settings[0]] + list(settings)) for point, settings in runs]
     # A 40 ps step runs in 60% of the time of the benches' 20 ps, and moved the frequency at
     # the fit points by at most 0.26% at tt (code 31, vtune 0.5 V), so the five reruns of a
     # planted fault fit in CI.
@@ -185,7 +191,7 @@ def frequencies(corner, name, runs):
         for code, vtune, mhz in read:
             if mhz <= 0:
                 fail(f"{name}: no clock at {point.name}, code {code}, vtune {vtune} V")
-        results[point.name] = [mhz for _, _, mhz in read]
+        results[point.name] = [mhz for _, _, mhz in read][1:]
     return results
 
 

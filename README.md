@@ -29,10 +29,12 @@ extracted, the V-to-I converter, buffer and prescaler on the schematic. The figu
 clean clone's `.ci/run` (`make test`) on be5154e: `signoff run` on `signoff/porvex.toml` at the
 five locked corners, with the code steps, the duty and the spread under 12 fixed-seed mismatch
 samples, on `signoff/porvex_crossings.toml` at four crossings of process, passives, supply and
-temperature, and on the two drawn blocks' configurations. Four rows are from `signoff sim` runs
-at the five corners on the circuit of this revision, whose enable buffer's pull-down now returns
-to vbp_ota: start-up from standby and from a re-enable (startup and restart benches), the supply
-step and VBP after `en` falls (supply bench). The duty-correction loop's figure at tt is from a
+temperature, and on the two drawn blocks' configurations. The rows marked "this revision" are from
+`signoff sim` runs at the five corners on the circuit of this revision, whose enable buffer's
+pull-down now returns to vbp_ota: start-up from standby and from a re-enable (startup and restart
+benches), the supply step and VBP after `en` falls (supply bench), the search from power-up
+(powerup bench), and the model rows (model bench, which now drops the first reading of each
+transient). The duty-correction loop's figure at tt is from a
 `signoff sim` run of the duty_loop bench at code 13, the tune bench's nearest code at tt, after
 be5154e. Every row of the specification is met, from standby, from power-up with `en` high and on
 a re-enable after an `en` low of 2 to 100 ns while running.
@@ -66,12 +68,12 @@ are missed and stand in `signoff/pending` with their best figures and attempts. 
 | VBP after `en` falls from running, own row | at least -50 mV | +0.11 mV | +0.06 mV, ff_cold | extracted, supply bench, this revision |
 | f(31) at ss_cold, mean - 3 sigma, own row | at least 500 MHz | | 423.3 MHz, missed | extracted, spread_high bench, 12 samples |
 | f(0) at ff_hot, mean + 3 sigma, own row | at most 500 MHz | | 472.3 MHz | extracted, spread_low bench, 12 samples |
-| Calibrated frequency, distance from 500 MHz | at most 8% (stretch 5%) | 3.49% | 3.49%, tt | model, model bench |
-| Search from power-up with `en` high, clock after `done`, distance from 500 MHz, own row | at most 8% | 3.82% (code 12, 480.9 MHz) | tt only in CI; `make powerup` runs the other corners, not run on this revision | extracted core and DAC, logic in d_cosim, powerup bench |
+| Calibrated frequency, distance from 500 MHz | at most 8% (stretch 5%) | 1.20% | 2.95%, ss_cold | model, model bench, this revision |
+| Search from power-up with `en` high, clock after `done`, distance from 500 MHz, own row | at most 8% | 3.93% (code 12, 480.3 MHz) | 3.93%, tt (1.30 to 3.93% over the five corners) | extracted core and DAC, logic in d_cosim, powerup bench at the five corners on 7138aeb (`make powerup`'s run, sign-off holds tt) |
 | Tail current from power-up with `en` high, departure from a settled copy, own row | at most 0.5% | 0.13% | 0.16%, ff_cold | extracted DAC, powerup_tail bench |
 | Done after the first reference edge | at most 2.5 us | 2.28 us | 2.28 us, every corner | model, model bench |
-| Model against transistors | at most 2% | 0.71% | 1.97%, ss_cold | model and extracted core and DAC, model bench |
-| Model against transistors at the other temperature end, own row | at most 2% | 0.66% | 1.16%, ss_hot | model and extracted core and DAC, model bench |
+| Model against transistors | at most 2% | 0.54% | 0.96%, ss_hot | model and extracted core and DAC, model bench, this revision |
+| Model against transistors at the other temperature end, own row | at most 2% | 0.59% | 1.10%, ss_hot | model and extracted core and DAC, model bench, this revision |
 | Logic bench failures | 0 | 0 | | RTL in Icarus, logic bench |
 | Unknown outputs after reset | 0 | 0 | | RTL in Icarus, reset bench |
 | Setup slack at 170 MHz, slow and fast, 5% derate | at least 0 | | 0.60 ns, slow | routed logic, flow bench |
@@ -107,12 +109,12 @@ timed from the bias), estimates 17.8 ps at ss_cold, 23.9 ps
 at ss_hot, 13.7 ps at ff_cold and 24.2 ps at ff_hot, again mostly the threshold term. The method
 is in `doc/design_notes.md`, and the threshold term is not split by device yet.
 
-`make soak TABLES_FROM=build/signoff/porvex`, on the model tables of the CI run of fb34bde, calibrated the
-model 1,000 times at each of the tt, ss_cold and ff_hot tables over temperature ramps between -40
-and 85 C. No run failed, and the largest distance from 500 MHz was 5.20% (ff_hot table). With the
-temperature ends in each table, the ss_cold table above 75 C picks codes 17 and 18 (the ss_hot
-transistors calibrate to 18) and the ff_hot table below -30 C picks 7 and 8 (ff_cold calibrates to
-7). `doc/soak/summary.md` has the table and `doc/soak/histogram.png` the histogram.
+`make soak TABLES_FROM=build/modelB`, on the model tables of the model bench's `signoff sim` run
+at the five corners of this revision, calibrated the model 1,000 times at each of the tt, ss_cold
+and ff_hot tables over temperature ramps between -40 and 85 C. No run failed, and the largest
+distance from 500 MHz was 5.17% (ff_hot table). With the temperature ends in each table, the
+ss_cold table above 75 C picks codes 17 and 18 (the ss_hot transistors calibrate to 17) and the
+ff_hot table below -30 C picks 7 and 8 (ff_cold calibrates to 8). `doc/soak/summary.md` has the table and `doc/soak/histogram.png` the histogram.
 
 ![Whole circuit at tt](doc/porvex_demo.png)
 
@@ -247,7 +249,7 @@ run time, so the model itself holds no simulated number.
 | Run | Circuit | Gives |
 |---|---|---|
 | DC | DAC, core and V-to-I with `en` high, at the own point and at the temperature and supply ends | I_base and each bit's weight (code 0, each bit alone, code 31; at the ends code 16 scales every weight), I_f and dV at vtune 0.5, 0.9 and 1.3 V |
-| first transient | DAC, V-to-I, core and buffer with the clock load, 40 ps step | clk_out at code 0 (vtune 0.5, 0.9 and 1.0 V), code 4 (0.6 V), code 16 (0.7 V) and code 31 (0.5, 0.9 and 1.3 V) for a least-squares fit, and at code 8, 0.7 V, which the fit does not use |
+| first transient | DAC, V-to-I, core and buffer with the clock load, 40 ps step, opening with its first setting once more, whose reading is dropped (so in the second transient too) | clk_out at code 0 (vtune 0.5, 0.9 and 1.0 V), code 4 (0.6 V), code 16 (0.7 V) and code 31 (0.5, 0.9 and 1.3 V) for a least-squares fit, and at code 8, 0.7 V, which the fit does not use |
 | Icarus | porvex_cal on the model at vtune 0.9 V | calibrated code, `cal_error_pct`, `done_us` |
 | second transient | as the first, at the own point and at the temperature end | clk_out at the calibrated code and 0.9 V, and the fit points but code 31 at 0.9 V at the temperature end, with the calibrated code beside them |
 
@@ -255,7 +257,7 @@ run time, so the model itself holds no simulated number.
 that the fit does not use at the own point, and `model_far_error_pct` the distance at the
 calibrated code and 0.9 V at the other temperature end, which the own row model_temperature holds
 at 2%. `fit_error_pct` is the largest period residual at the eight fit points,
-printed so that the model's reach at the ends of the ranges stays on record (at most 1.08%, at ss_cold, in the CI run of be5154e), and `dac_sum_error_pct` compares the sum of the bits' weights with
+printed so that the model's reach at the ends of the ranges stays on record (at most 0.99%, at ss_cold, in the model bench run of this revision), and `dac_sum_error_pct` compares the sum of the bits' weights with
 the current at code 31.
 
 porvex_cal holds these registers:
@@ -352,6 +354,9 @@ the steps bench within 45 to 55% as mean plus and minus three sigma over the 12 
 more own rows hold the power run at 500 MHz within 0.5% (power_frequency), the fast corner's
 setup slack of the logic at 1.2 ns or more so that a 210 MHz prescaler clock also holds
 (flow_fast_setup), and, as a stretch row, the model fit's largest residual at 2% (model_fit).
+Two more, restart_code0 and restart_code31, hold the specification's 50 ns start-up after each
+re-enable from running at codes 0 and 31 (restart benches), because that row sets no least off
+time for `en`.
 
 The decision margin is (500 - f_w)/5 + 2.5 when the logic kept bit 4 and (f_w - 500)/5 + 2.5
 when it cleared it, in percent, with f_w the clock frequency over the counting window. A wrong

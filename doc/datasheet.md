@@ -37,9 +37,9 @@ next enable.
 Every figure is from a clean clone's `.ci/run` (`make test`) on be5154e: `signoff run
 signoff/porvex.toml` at the five corners below, the code steps, the duty and the untrimmed spread
 under 12 fixed-seed mismatch samples (at tt, or at ss_cold and ff_hot for the spread rows). The
-exceptions are marked: the start-up, re-enable and supply bench rows come from `signoff sim` runs at
-the five corners on the circuit of the revision after be5154e, whose enable buffer's pull-down
-returns to VBP, and the duty-correction loop's figure at tt from a `signoff sim` run at code 13. Rows
+exceptions are marked: the start-up, re-enable, supply, powerup and model bench rows come from `signoff sim` runs at
+the five corners on the revision after be5154e, whose enable buffer's pull-down returns to VBP and
+whose model bench drops the first reading of each transient, and the duty-correction loop's figure at tt from a `signoff sim` run at code 13. Rows
 marked missed are the project's own rows of the third cut, listed in `signoff/pending`.
 Transistor figures are simulated with the core and the DAC extracted from their layouts and the
 V-to-I converter, buffer and prescaler as schematics; sign-off labels such a mixed run
@@ -56,10 +56,10 @@ blocks.
 
 | Parameter | Limit | Typical (tt) | Worst, with corner | Source | Bench |
 |---|---|---|---|---|---|
-| Calibrated frequency, distance from 500 MHz, vtune 0.9 V | at most 8% (stretch 5%) | 3.49% | 3.49%, tt | model | model |
+| Calibrated frequency, distance from 500 MHz, vtune 0.9 V | at most 8% (stretch 5%) | 1.20% | 2.95%, ss_cold | model | model (revision after be5154e) |
 | Done after the first reference edge | at most 2.5 us | 2.28 us | 2.28 us, every corner | model | model |
-| Model against transistors, same code and fine tune | at most 2% | 0.71% | 1.97%, ss_cold | model and extracted layout | model |
-| Model against transistors at the other temperature end (own row) | at most 2% | 0.66% | 1.16%, ss_hot | model and extracted layout | model |
+| Model against transistors, same code and fine tune | at most 2% | 0.54% | 0.96%, ss_hot | model and extracted layout | model (revision after be5154e) |
+| Model against transistors at the other temperature end (own row) | at most 2% | 0.59% | 1.10%, ss_hot | model and extracted layout | model (revision after be5154e) |
 | Start-up to 90% of swing, codes 0 and 31 | at most 50 ns | 36.9 ns | 36.9 ns, tt | extracted layout | startup (revision after be5154e) |
 | Start-up after an `en` low of 2 to 100 ns while running, code 0 (own row) | at most 50 ns | 34.1 ns | 38.1 ns, ss_hot, 14 ns low | extracted layout | restart_code0 (revision after be5154e) |
 | Start-up after an `en` low of 2 to 100 ns while running, code 31 (own row) | at most 50 ns | 42.8 ns | 42.8 ns, tt, 8 ns low | extracted layout | restart_code31 (revision after be5154e) |
@@ -76,7 +76,7 @@ blocks.
 | Supply power at 500 MHz | at most 3 mW (stretch 1.5 mW) | 1.42 mW | tt only | extracted layout | power |
 | Clamp replica loop phase margin | at least 45 deg | 59.3 deg | 58.7 deg, ff_cold | extracted layout | replica |
 | First search decision, margin | at least 0% | 8.6% | 8.0%, ss_hot | extracted layout, logic in d_cosim | top |
-| Search from power-up with `en` high, clock after `done`, distance from 500 MHz (own row) | at most 8% | 3.82%, code 12 | tt only (other corners by `make powerup`, not run on this revision) | extracted layout, logic in d_cosim | powerup |
+| Search from power-up with `en` high, clock after `done`, distance from 500 MHz (own row) | at most 8% | 3.93%, code 12 | 3.93%, tt; codes 21, 17, 7 and 6 at ss_cold, ss_hot, ff_cold and ff_hot, 1.30 to 3.38% | extracted layout, logic in d_cosim | powerup at the five corners (revision after be5154e) |
 | Tail current from power-up with `en` high, departure from a settled copy (own row) | at most 0.5% | 0.13% | 0.16%, ff_cold | extracted layout | powerup_tail |
 | f at code 0, vtune 0.9 V (own row) | at most 463 MHz | 339.5 MHz | 413.2 MHz, ff_hot | extracted layout | tune |
 | f at code 31, vtune 0.9 V (own row) | at least 540 MHz | 724.0 MHz | 597.4 MHz, ss_cold | extracted layout | tune |
@@ -97,7 +97,7 @@ blocks.
 | Detailed-route violations | 0 | | 0 | routed logic, OpenROAD | flow |
 
 The code nearest 500 MHz at vtune 0.9 V is 13 at tt, 22 at ss_cold, 18 at ss_hot, 8 at ff_cold
-and 6 at ff_hot (tune bench). The search on the model ends on code 12 at tt, 21 at ss_cold, 17 at ss_hot, 8 at ff_cold and 5 at ff_hot (model bench),
+and 6 at ff_hot (tune bench). The search on the model ends on code 13 at tt, 21 at ss_cold, 17 at ss_hot, 8 at ff_cold and 6 at ff_hot (model bench),
 because a trial keeps its bit only while the count stays under 40, so it settles on a code below
 500 MHz.
 
@@ -115,8 +115,8 @@ ss_cold, where MREF's drain and the PMOS bias line follow vdd (ripple bench). A 
 
 ## Calibration over temperature
 
-`make soak TABLES_FROM=build/signoff/porvex`, run on the model tables of the clean-clone CI run of
-fb34bde, calibrates the model 1,000 times at each of the tt, ss_cold and ff_hot tables while the
+`make soak TABLES_FROM=build/modelB`, run on the model tables of the model bench's `signoff sim`
+run at the five corners of the revision after be5154e, calibrates the model 1,000 times at each of the tt, ss_cold and ff_hot tables while the
 temperature ramps between -40 and 85 C, about 80 runs a ramp, with a fixed seed for the enable
 times. Each table carries its process fitted at its own corner and at the other end of the
 temperature range, and the model blends the two periods, so the codes it picks away from a
@@ -124,13 +124,13 @@ table's own temperature follow the transistors there.
 
 | Table | Runs | Failed | Mean error | Largest error | Done, latest | Codes | Codes below -30 C | Codes above 75 C |
 |---|---|---|---|---|---|---|---|---|
-| tt | 1000 | 0 | 2.44% | 4.87% | 2.28 us | 11 to 15 | 13 to 15 | 11 to 12 |
-| ss_cold | 1000 | 0 | 2.27% | 4.52% | 2.28 us | 17 to 23 | 22 to 23 | 17 to 18 |
-| ff_hot | 1000 | 0 | 2.67% | 5.20% | 2.28 us | 5 to 8 | 7 to 8 | 5 to 6 |
+| tt | 1000 | 0 | 2.50% | 4.94% | 2.28 us | 11 to 14 | 13 to 14 | 11 to 12 |
+| ss_cold | 1000 | 0 | 2.28% | 4.56% | 2.28 us | 17 to 22 | 20 to 22 | 17 to 18 |
+| ff_hot | 1000 | 0 | 2.61% | 5.17% | 2.28 us | 5 to 8 | 7 to 8 | 5 to 6 |
 
 No run failed the 8% and 2.5 us limits. The ss_cold table above 75 C picks codes 17 and 18, where
-the model bench calibrates the ss_hot transistors to 18, and the ff_hot table below -30 C picks 7
-and 8, where ff_cold calibrates to 7. The record of every run is in `doc/soak/`, with the summary
+the model bench calibrates the ss_hot transistors to 17, and the ff_hot table below -30 C picks 7
+and 8, where ff_cold calibrates to 8. The record of every run is in `doc/soak/`, with the summary
 that `tools/soak_report.py` writes.
 
 ![Soak histogram](soak/histogram.png)

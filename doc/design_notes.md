@@ -67,6 +67,19 @@ third cut's entries come first, then the second cut's.
   standby), and VBP was still at 1.38 V 30 ns after the rise, against 0.82 V from standby, so the
   OTA's tail current comes up later. en_delay was also back to only 0.67 V. Neither was changed,
   because the rows hold with 7 ns to spare.
+- **The model's check at the calibrated code read an unsettled clock.** With the enable buffer's
+  pull-down moved, model_agreement read 2.036% at ss_cold (limit 2%; clean-clone CI run of 7138aeb, stopped once its main configuration had failed): model
+  495.39 MHz, transistors 505.68 MHz at code 22, vtune 0.9 V. That check was the first and only
+  setting of its transient, read 70 ns after `en`. Read five times in one transient, the same
+  setting gave 504.9 MHz and then 499.0 to 499.6 MHz, and code 0 at 0.5 V, the fit's first point,
+  340.2 and then 336.7 to 337.0 MHz (scratch transients of the model bench's own deck at ss_cold,
+  extracted). Something at ss_cold is still settling 70 ns after `en`, and the model had been
+  judged against it. The model bench now opens each transient with its first setting once more and
+  drops that reading. First attempt: model_agreement 0.26 to 0.96% (worst ss_hot),
+  model_temperature 0.20 to 1.10%, fit residual at most 0.99% (model bench at every corner,
+  extracted). The calibrated codes moved to 13 at tt and 21 at ss_cold. The other benches that use
+  the frequency script read their first setting 70 ns after `en` as well (tune, power, ends), and
+  were not changed.
 
 ## Third cut
 
