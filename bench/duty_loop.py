@@ -11,7 +11,7 @@ FIGURE_LINE = re.compile(r"^(\w+) = (\S+)$")
 
 # Code nearest 500 MHz at vtune 0.9 V on the tune bench. The bench checks the clock it runs at,
 # so a stale entry fails instead of measuring the loop at another frequency.
-NEAREST_CODE = {"tt": 13, "ss_cold": 22, "ss_hot": 18, "ff_cold": 8, "ff_hot": 6}
+NEAREST_CODE = {"tt": 14, "ss_cold": 22, "ss_hot": 18, "ff_cold": 8, "ff_hot": 6}
 CLOCK_RANGE_MHZ = (450, 550)
 
 # The filter's input resistors leave clk and clk_b for two new ports, so the bench can break the

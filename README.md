@@ -26,54 +26,52 @@ SystemVerilog calibrates the code against a 25 MHz reference, so no coarse-tune 
 
 The core and the DAC are drawn, and every whole-circuit figure below is simulated with both
 extracted, the V-to-I converter, buffer and prescaler on the schematic. The figures are from a
-clean clone's `.ci/run` (`make test`) on be5154e: `signoff run` on `signoff/porvex.toml` at the
+clean clone's `.ci/run` (`make test`) on a3f5ae5: `signoff run` on `signoff/porvex.toml` at the
 five locked corners, with the code steps, the duty and the spread under 12 fixed-seed mismatch
 samples, on `signoff/porvex_crossings.toml` at four crossings of process, passives, supply and
-temperature, and on the two drawn blocks' configurations. The rows marked "this revision" are from
-`signoff sim` runs at the five corners on the circuit of this revision, whose enable buffer's
-pull-down now returns to vbp_ota: start-up from standby and from a re-enable (startup and restart
-benches), the supply step and VBP after `en` falls (supply bench), the search from power-up
-(powerup bench), and the model rows (model bench, which now drops the first reading of each
-transient). The duty-correction loop's figure at tt is from a
-`signoff sim` run of the duty_loop bench at code 13, the tune bench's nearest code at tt, after
-be5154e. Every row of the specification is met, from standby, from power-up with `en` high and on
-a re-enable after an `en` low of 2 to 100 ns while running.
-`signoff/porvex.toml` ends SIGNOFF OPEN, because four of the project's own rows of the third cut
-are missed and stand in `signoff/pending` with their best figures and attempts. The datasheet,
-`doc/datasheet.md`, gives each figure with its corner, source and bench.
+temperature, and on the two drawn blocks' configurations. Two figures come from other runs, as
+marked: the duty-correction loop at tt, from `signoff sim` of the duty_loop bench on the next
+revision, whose table of nearest codes has 14 at tt as the tune bench now finds (the CI run took
+code 13, 77.2 deg), and the search from power-up at the four corners other than tt, from the
+powerup bench run by `signoff sim` at the five corners on 7138aeb, whose circuit is the same.
+Every row of the specification is met, from standby, from power-up with `en` high and on a
+re-enable after an `en` low of 2 to 100 ns while running. `signoff/porvex.toml` ends SIGNOFF
+OPEN, because four of the project's own rows of the third cut are missed and stand in
+`signoff/pending` with their best figures and attempts. The datasheet, `doc/datasheet.md`, gives
+each figure with its corner, source and bench.
 
 | Row | Limit | Typical (tt) | Worst, with corner | Source |
 |---|---|---|---|---|
-| First search decision, margin | at least 0% | 8.6% | 8.0%, ss_hot | extracted core and DAC, top bench |
-| Start-up to 90% of swing, codes 0 and 31 | at most 50 ns | 36.9 ns | 36.9 ns, tt | extracted core and DAC, startup bench, this revision |
-| Start-up after a re-enable from running, `en` low 2 to 100 ns, code 0, own row | at most 50 ns | 34.1 ns (14 ns low) | 38.1 ns, ss_hot, 14 ns low | extracted core and DAC, restart_code0 bench, this revision |
-| Start-up after a re-enable from running, `en` low 2 to 100 ns, code 31, own row | at most 50 ns | 42.8 ns (8 ns low) | 42.8 ns, tt, 8 ns low | extracted core and DAC, restart_code31 bench, this revision |
-| Start-up, drawn core alone extracted | at most 50 ns | 34.1 ns | 34.1 ns, tt | extracted core, startup bench of porvex_core |
-| Start-up, drawn DAC alone extracted | at most 50 ns | 25.6 ns | 33.8 ns, ss_hot | extracted DAC, startup bench of porvex_dac |
-| Fine tune above f at 0.9 V | at least 12% | 28.4% | 23.3%, ss_cold | extracted, tune bench |
-| Fine tune below f at 0.9 V | at least 12% | 20.2% | 19.4%, ff_hot | extracted, tune bench |
-| Duty cycle at the nearest code | 45 to 55% | 50.0% | 49.96 to 50.53% | extracted, tune bench |
-| Single-period duty at the nearest code, own rows | 45 to 55% | 49.89 to 50.04% | 49.86% (ff_hot) to 50.54% (ss_hot) | extracted, tune bench |
-| Duty under mismatch, mean ± 3 sigma | 45 to 55% | | 47.1 to 52.2%, tt | extracted, steps bench, 12 samples |
-| Smallest code step, 12 samples | at least 1% | | 1.59%, tt sample 1 | extracted, steps bench |
-| Largest code step, 12 samples | at most 4% | | 3.71%, tt sample 8 | extracted, steps bench |
-| f(0) at vtune 0.9 V, own row | at most 463 MHz | 339.5 MHz | 413.2 MHz, ff_hot | extracted, tune and ends benches |
-| f(31) at vtune 0.9 V, own row | at least 540 MHz | 724.0 MHz | 597.4 MHz, ss_cold | extracted, tune and ends benches |
-| Supply power at 500 MHz | at most 3 mW (stretch 1.5) | 1.42 mW | tt only | extracted, power bench |
-| Replica loop phase margin | at least 45 deg | 59.3 deg | 58.7 deg, ff_cold | extracted, replica bench |
-| Duty-correction loop phase margin, own row | at least 45 deg | 77.9 deg (code 13) | 66.6 deg, ss_cold | extracted core and DAC, duty_loop bench |
+| First search decision, margin | at least 0% | 8.5% | 8.1%, ss_hot | extracted core and DAC, top bench |
+| Start-up to 90% of swing, codes 0 and 31 | at most 50 ns | 36.9 ns | 36.9 ns, tt | extracted core and DAC, startup bench |
+| Start-up after a re-enable from running, `en` low 2 to 100 ns, code 0, own row | at most 50 ns | 34.1 ns (14 ns low) | 38.1 ns, ss_hot, 14 ns low | extracted core and DAC, restart_code0 bench |
+| Start-up after a re-enable from running, `en` low 2 to 100 ns, code 31, own row | at most 50 ns | 42.8 ns (8 ns low) | 42.8 ns, tt, 8 ns low | extracted core and DAC, restart_code31 bench |
+| Start-up, drawn core alone extracted | at most 50 ns | 34.0 ns | 34.0 ns, tt | extracted core, startup bench of porvex_core |
+| Start-up, drawn DAC alone extracted | at most 50 ns | 24.9 ns | 32.7 ns, ss_hot | extracted DAC, startup bench of porvex_dac |
+| Fine tune above f at 0.9 V | at least 12% | 28.4% | 23.2%, ss_cold | extracted, tune bench |
+| Fine tune below f at 0.9 V | at least 12% | 20.3% | 19.4%, ff_hot | extracted, tune bench |
+| Duty cycle at the nearest code | 45 to 55% | 50.0% | 49.88 to 50.52% | extracted, tune bench |
+| Single-period duty at the nearest code, own rows | 45 to 55% | 49.91 to 50.09% | 49.83% (ff_hot) to 50.53% (ss_hot) | extracted, tune bench |
+| Duty under mismatch, mean ± 3 sigma | 45 to 55% | | 47.1 to 52.3%, tt | extracted, steps bench, 12 samples |
+| Smallest code step, 12 samples | at least 1% | | 1.60%, tt sample 1 | extracted, steps bench |
+| Largest code step, 12 samples | at most 4% | | 3.58%, tt sample 12 | extracted, steps bench |
+| f(0) at vtune 0.9 V, own row | at most 463 MHz | 339.0 MHz | 412.5 MHz, ff_hot | extracted, tune and ends benches |
+| f(31) at vtune 0.9 V, own row | at least 540 MHz | 723.5 MHz | 597.1 MHz, ss_cold | extracted, tune and ends benches |
+| Supply power at 500 MHz | at most 3 mW (stretch 1.5) | 1.43 mW | tt only | extracted, power bench |
+| Replica loop phase margin | at least 45 deg | 59.2 deg | 58.4 deg, ff_cold | extracted, replica bench |
+| Duty-correction loop phase margin, own row | at least 45 deg | 87.4 deg (code 14, `signoff sim` on the next revision) | 66.0 deg, ss_cold | extracted core and DAC, duty_loop bench |
 | Tail current against supply ripple at 10 MHz, own row | at most 50 %/V | 28.9 %/V | 54.9 %/V, ss_cold, missed | extracted, ripple bench |
 | Tail current against supply ripple at 30 MHz, own row | at most 50 %/V | 43.8 %/V | 64.8 %/V, ss_cold, missed | extracted, ripple bench |
-| Largest single-period departure after a 20 mV supply step, own row | at most 1% | 2.81% | 3.60%, ff_cold, missed | extracted, supply bench, this revision |
-| VBP after `en` falls from running, own row | at least -50 mV | +0.11 mV | +0.06 mV, ff_cold | extracted, supply bench, this revision |
-| f(31) at ss_cold, mean - 3 sigma, own row | at least 500 MHz | | 423.3 MHz, missed | extracted, spread_high bench, 12 samples |
-| f(0) at ff_hot, mean + 3 sigma, own row | at most 500 MHz | | 472.3 MHz | extracted, spread_low bench, 12 samples |
-| Calibrated frequency, distance from 500 MHz | at most 8% (stretch 5%) | 1.20% | 2.95%, ss_cold | model, model bench, this revision |
-| Search from power-up with `en` high, clock after `done`, distance from 500 MHz, own row | at most 8% | 3.93% (code 12, 480.3 MHz) | 3.93%, tt (1.30 to 3.93% over the five corners) | extracted core and DAC, logic in d_cosim, powerup bench at the five corners on 7138aeb (`make powerup`'s run, sign-off holds tt) |
+| Largest single-period departure after a 20 mV supply step, own row | at most 1% | 2.82% | 3.60%, ff_cold, missed | extracted, supply bench |
+| VBP after `en` falls from running, own row | at least -50 mV | +0.11 mV | +0.06 mV, ff_cold | extracted, supply bench |
+| f(31) at ss_cold, mean - 3 sigma, own row | at least 500 MHz | | 396.3 MHz, missed | extracted, spread_high bench, 12 samples |
+| f(0) at ff_hot, mean + 3 sigma, own row | at most 500 MHz | | 487.2 MHz | extracted, spread_low bench, 12 samples |
+| Calibrated frequency, distance from 500 MHz | at most 8% (stretch 5%) | 1.20% | 2.95%, ss_cold | model, model bench |
+| Search from power-up with `en` high, clock after `done`, distance from 500 MHz, own row | at most 8% | 3.93% (code 12, 480.3 MHz) | 3.93%, tt (1.30 to 3.38% at the other four corners, on 7138aeb) | extracted core and DAC, logic in d_cosim, powerup bench (sign-off holds tt) |
 | Tail current from power-up with `en` high, departure from a settled copy, own row | at most 0.5% | 0.13% | 0.16%, ff_cold | extracted DAC, powerup_tail bench |
 | Done after the first reference edge | at most 2.5 us | 2.28 us | 2.28 us, every corner | model, model bench |
-| Model against transistors | at most 2% | 0.54% | 0.96%, ss_hot | model and extracted core and DAC, model bench, this revision |
-| Model against transistors at the other temperature end, own row | at most 2% | 0.59% | 1.10%, ss_hot | model and extracted core and DAC, model bench, this revision |
+| Model against transistors | at most 2% | 0.54% | 0.96%, ss_hot | model and extracted core and DAC, model bench |
+| Model against transistors at the other temperature end, own row | at most 2% | 0.59% | 1.10%, ss_hot | model and extracted core and DAC, model bench |
 | Logic bench failures | 0 | 0 | | RTL in Icarus, logic bench |
 | Unknown outputs after reset | 0 | 0 | | RTL in Icarus, reset bench |
 | Setup slack at 170 MHz, slow and fast, 5% derate | at least 0 | | 0.60 ns, slow | routed logic, flow bench |
@@ -81,26 +79,28 @@ are missed and stand in `signoff/pending` with their best figures and attempts. 
 | Hold slack, slow and fast, 5% derate | at least 0 | | 0.15 ns, fast | routed logic, flow bench |
 | Detailed-route violations | 0 | | 0 | routed logic, flow bench |
 
-The code nearest 500 MHz at vtune 0.9 V is 13 at tt, 22 at ss_cold, 18 at ss_hot, 8 at ff_cold
+The code nearest 500 MHz at vtune 0.9 V is 14 at tt, 22 at ss_cold, 18 at ss_hot, 8 at ff_cold
 and 6 at ff_hot.
 
-At the crossings (ends bench, extracted) f(0) is at most 384.9 MHz (ff, 1.62 V, 85 C) and f(31) at least
-644.8 MHz (ss, 1.98 V, -40 C). The startup, top, tune and replica benches ran at the four crossings on the second
+At the crossings (ends bench, extracted) f(0) is at most 386.8 MHz (ff, 1.62 V, 85 C) and f(31) at least
+645.9 MHz (ss, 1.98 V, -40 C). The startup, top, tune and replica benches ran at the four crossings on the second
 cut, outside CI, and every row held there (`doc/design_notes.md`). They were not run again on
 this revision.
 
-Untrimmed, the frequency under mismatch at tt has a sigma of 6.0% at code 0, 7.8% at code 16
-and 8.2% at code 31 (steps bench, 12 samples, extracted). At ss_cold the mean of f(31) is
-618.9 MHz with a sigma of 10.5% (spread_high bench), so the code range covers only 1.8 sigma there,
-and the slowest of the 12 samples runs at 507.5 MHz at code 31. At ff_hot the mean of f(0) is
-414.8 MHz with a sigma of 4.6% (spread_low bench), 4.4 sigma below 500 MHz. A split of the samples
-by device group put most of the spread on the two replica load units; eight units cut it but
-stopped the extracted core at its fastest point (`doc/design_notes.md`, Third cut).
+Untrimmed, the frequency under mismatch at tt has a sigma of 7.6% at code 0, 9.0% at code 16
+and 9.4% at code 31 (steps bench, 12 samples, extracted), against 6.0, 7.8 and 8.2% on be5154e,
+whose core differed only on the enable path; a sigma from 12 samples is known to about ±21%. At
+ss_cold the mean of f(31) is 597.9 MHz with a sigma of 11.2% (spread_high bench), so the code
+range covers only 1.5 sigma there, and the slowest of the 12 samples runs at 462.9 MHz at code 31,
+where no code reaches 500 MHz at vtune 0.9 V. At ff_hot the mean of f(0) is 411.4 MHz with a sigma
+of 6.1% (spread_low bench), 3.5 sigma below 500 MHz. A split of the samples by device group put
+most of the spread on the two replica load units; eight units cut it but stopped the extracted
+core at its fastest point (`doc/design_notes.md`, Third cut).
 
 The period jitter of `clk_out` is an estimate from noise analyses, because ngspice has no periodic
-noise analysis and its devices make no noise in a transient. At tt, code 16, it is 19.0 ps rms
+noise analysis and its devices make no noise in a transient. At tt, code 16, it is 19.3 ps rms
 (jitter bench, extracted core and DAC): 2.7 ps from the tail sinks' current noise over a half
-period, 18.7 ps from the noise at the pair's switching threshold over the ramp's slope, and 2.2 ps
+period, 19.0 ps from the noise at the pair's switching threshold over the ramp's slope, and 2.2 ps
 from the buffer's edge. The stretch target of 2 ps is missed by the threshold term, which weighs slow
 noise on the swing (from 1 MHz upward) up to 16 times, as a change of period. The same bench, run once
 outside CI at the other corners (`signoff sim signoff/porvex.toml jitter --corner
@@ -109,8 +109,8 @@ timed from the bias), estimates 17.8 ps at ss_cold, 23.9 ps
 at ss_hot, 13.7 ps at ff_cold and 24.2 ps at ff_hot, again mostly the threshold term. The method
 is in `doc/design_notes.md`, and the threshold term is not split by device yet.
 
-`make soak TABLES_FROM=build/modelB`, on the model tables of the model bench's `signoff sim` run
-at the five corners of this revision, calibrated the model 1,000 times at each of the tt, ss_cold
+`make soak TABLES_FROM=build/modelB`, on the model tables of a `signoff sim` run of the model bench
+at the five corners on a3f5ae5, whose model figures are the CI run's, calibrated the model 1,000 times at each of the tt, ss_cold
 and ff_hot tables over temperature ramps between -40 and 85 C. No run failed, and the largest
 distance from 500 MHz was 5.17% (ff_hot table). With the temperature ends in each table, the
 ss_cold table above 75 C picks codes 17 and 18 (the ss_hot transistors calibrate to 17) and the
@@ -257,7 +257,7 @@ run time, so the model itself holds no simulated number.
 that the fit does not use at the own point, and `model_far_error_pct` the distance at the
 calibrated code and 0.9 V at the other temperature end, which the own row model_temperature holds
 at 2%. `fit_error_pct` is the largest period residual at the eight fit points,
-printed so that the model's reach at the ends of the ranges stays on record (at most 0.99%, at ss_cold, in the model bench run of this revision), and `dac_sum_error_pct` compares the sum of the bits' weights with
+printed so that the model's reach at the ends of the ranges stays on record (at most 0.99%, at ss_cold, in the CI run of a3f5ae5), and `dac_sum_error_pct` compares the sum of the bits' weights with
 the current at code 31.
 
 porvex_cal holds these registers:
