@@ -114,7 +114,7 @@ soak: layout | tools
 
 # POWER-UP AT EVERY CORNER
 # The sign-off holds the powerup bench at tt only, because a whole search on transistors takes
-# about 35 CPU minutes a corner. This runs it at every corner, one core each.
+# about 7 X a corner (13 CPU minutes at tt where X is 113 s). This runs it at every corner, one core each.
 POWERUP_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
 POWERUP_CORES ?= 5
 powerup: $(COSIM) layout

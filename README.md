@@ -135,21 +135,17 @@ clears bit 4 at 542 ns (the clock ran at 529 MHz over the window), then tries co
 | `make switching` | Splits the period at code 16 into ramp and switching time at tt, ss_hot and ff_cold, on the schematic (about 10 minutes). |
 | `make layout-png` | Renders the two layouts into `doc/` with `tools/render_layout.py`. |
 | `make datasheet` | Draws the datasheet's curves into `doc/datasheet/` with `tools/datasheet_plots.py`, from the sign-off run that `make test` leaves and from `make demo`. |
-| `make powerup` | Runs the powerup bench, a whole search from power-up with `en` high, at the five corners on five cores, into `build/powerup/` (about 35 CPU minutes a corner). Sign-off holds it at tt. |
+| `make powerup` | Runs the powerup bench, a whole search from power-up with `en` high, at the five corners on five cores, into `build/powerup/` (13.2 CPU minutes at tt in the CI run of a3f5ae5, 7 X). Sign-off holds it at tt. |
 | `make soak` | Makes the model's tables at tt, ss_cold and ff_hot with the model bench (or takes them from a sign-off run, `TABLES_FROM=build/signoff/porvex`), then calibrates the model 1,000 times at each while the temperature ramps between -40 and 85 C, and writes the record, a summary and a histogram to `doc/soak/` (about 10 minutes, 2 with TABLES_FROM). |
 
-On a clean clone with 8 cores and an empty HOME, `.ci/run` on fb34bde exited 0 after 53 min 23 s
-and 287.0 CPU minutes (user plus sys of `make test`). Its longest single runs were a top run
-(10.4 minutes) and a model run (9.9 minutes). The CPU budget of this work is counted in X, the time
-of the previous revision's startup bench at tt with one core. X was 35.3 s when timed at the start
-of this work, but the same run took 226 s later on the same machine with nothing else running, so
-the machine's speed fell about 6.4 times during the session, and the CI run above ran at the lower
-speed. Against X = 226 s, CI took 76 X and its longest run 2.8 X, over the 50 X target. Against the
-35.3 s first timed, it took 488 X. The log prints each bench's runs and minutes. In that run the
-other configurations started only after the whole circuit's had ended, because the Makefile
-waited for a spec line of PASS or FAIL and this one was OPEN. The Makefile now also starts them on
-OPEN, and a second clean-clone `.ci/run`, on f602cb2 with that change, exited 0 after 48 min 47 s
-and 292.5 CPU minutes with the same figures and verdicts.
+On a clean clone with 8 cores and an empty HOME, `.ci/run` on a3f5ae5 exited 0 after 38 min 31 s
+and 188.3 CPU minutes (user plus sys of `make test`). Its longest single runs were the powerup
+bench at tt (13.2 minutes), a model run (5.8 minutes) and a top run (5.7 minutes). The CPU budget
+is counted in X, the time of revision 3e1dfd7's startup bench at tt on one core of the same
+machine, which was 112.9 s when timed at the start of this work. CI took 100 X, over the 50 X
+target, and the powerup run 7.0 X, over the 3 X that a single run may take. The restart benches
+add 24.7 CPU minutes (13 X), at most 2.8 minutes (1.5 X) a run. The log prints each bench's runs
+and minutes.
 
 `make` needs ngspice 45 with XSPICE and d_cosim, Verilator, Icarus Verilog 13, Magic, OpenROAD
 with OpenROAD-flow-scripts under `FLOW_HOME`, a C++ compiler and the SKY130A kit under
