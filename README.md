@@ -62,7 +62,7 @@ each figure with its corner, source and bench.
 | Duty-correction loop phase margin, own row | at least 45 deg | 87.4 deg (code 14, `signoff sim` on the next revision) | 66.0 deg, ss_cold | extracted core and DAC, duty_loop bench |
 | Tail current against supply ripple at 10 MHz, own row | at most 50 %/V | 28.9 %/V | 54.9 %/V, ss_cold, missed | extracted, ripple bench |
 | Tail current against supply ripple at 30 MHz, own row | at most 50 %/V | 43.8 %/V | 64.8 %/V, ss_cold, missed | extracted, ripple bench |
-| Largest single-period departure after a 20 mV supply step, own row | at most 1% | 2.82% | 3.60%, ff_cold, missed | extracted, supply bench |
+| Largest single-period departure after a 20 mV supply step, own row | at most 1% | 2.81% | 3.60%, ff_cold, missed | extracted, supply bench |
 | VBP after `en` falls from running, own row | at least -50 mV | +0.11 mV | +0.06 mV, ff_cold | extracted, supply bench |
 | f(31) at ss_cold, mean - 3 sigma, own row | at least 500 MHz | | 396.3 MHz, missed | extracted, spread_high bench, 12 samples |
 | f(0) at ff_hot, mean + 3 sigma, own row | at most 500 MHz | | 487.2 MHz | extracted, spread_low bench, 12 samples |

@@ -87,7 +87,7 @@ blocks.
 | f at code 0, ff_hot, mean + 3 sigma (own row) | at most 500 MHz | | 487.2 MHz | extracted layout | spread_low, 12 samples |
 | Tail current against supply ripple, 10 MHz, code 16 (own row) | at most 50 %/V | 28.9 %/V | 54.9 %/V, ss_cold, missed | extracted layout | ripple |
 | Tail current against supply ripple, 30 MHz, code 16 (own row) | at most 50 %/V | 43.8 %/V | 64.8 %/V, ss_cold, missed | extracted layout | ripple |
-| Largest single-period departure after a 20 mV supply step, code 16 (own row) | at most 1% | 2.82% | 3.60%, ff_cold, missed | extracted layout | supply |
+| Largest single-period departure after a 20 mV supply step, code 16 (own row) | at most 1% | 2.81% | 3.60%, ff_cold, missed | extracted layout | supply |
 | VBP after `en` falls from running (own row) | at least -50 mV | +0.11 mV | +0.06 mV, ff_cold | extracted layout | supply |
 | Period jitter, rms, code 16, estimate from noise analyses (stretch own row at tt) | 2 ps | 19.3 ps | 24.2 ps, ff_hot (other corners run once outside CI on fb34bde) | extracted core and DAC, estimate | jitter |
 | Logic bench failures | 0 | 0 | | RTL, Icarus | logic |
@@ -113,7 +113,7 @@ The supply rejection is set by a 160 kHz filter on the DAC's mirror gate. The ta
 28.9 %/V of supply ripple at 10 MHz and 43.8 %/V at 30 MHz at tt, and 54.9 and 64.8 %/V at
 ss_cold, where MREF's drain and the PMOS bias line follow vdd (ripple bench). A 20 mV supply step
 110 ns after `en`, while the filter's bypass still holds it shorted, moves single periods by up to
-2.82% at tt and 3.60% at ff_cold (supply bench).
+2.81% at tt and 3.60% at ff_cold (supply bench).
 
 ## Calibration over temperature
 
