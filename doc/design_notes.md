@@ -67,6 +67,9 @@ third cut's entries come first, then the second cut's.
   standby), and VBP was still at 1.38 V 30 ns after the rise, against 0.82 V from standby, so the
   OTA's tail current comes up later. en_delay was also back to only 0.67 V. Neither was changed,
   because the rows hold with 7 ns to spare.
+  Lows of 1 and 3 us, outside the restart benches, start as from standby: 30.3 to 34.3 ns at code 0
+  (ss_cold, ss_hot) and code 31 (tt, ff_hot), against 30.3 to 36.9 ns for the first start of the
+  same runs (scratch `signoff sim` of the restart decks with those lows, extracted).
 - **The model's check at the calibrated code read an unsettled clock.** With the enable buffer's
   pull-down moved, model_agreement read 2.036% at ss_cold (limit 2%; clean-clone CI run of 7138aeb, stopped once its main configuration had failed): model
   495.39 MHz, transistors 505.68 MHz at code 22, vtune 0.9 V. That check was the first and only
